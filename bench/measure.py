@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# measure.py   figures of the race, column, rank and trim benches
+# ==============================================================================
+"""Turn the raw crossings and levels that a bench deck prints into the
+figures that its rows judge.
+
+Usage: python3 bench/measure.py race|column|trim [LOG]
+LOG defaults to $SIGNOFF_DIR/run.log. A missing or unreadable input is an
+error (exit status 1), never a zero.
+"""
+
+import math
+import os
+import re
+import sys
+
+PERIOD = 10e-6
+COLUMNS = 8
+# ngspice adds "from= ... to= ..." behind an averaging measure
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+from=.*)?\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse_log(text):
+    """name = number lines of a run log; a garbled number is an error."""
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or not match.group(1).startswith("r_"):
+            continue
+        name, word = match.group(1), match.group(2)
+        try:
+            number = float(word)
+        except ValueError:
+            raise MeasureError(f"{name}: '{word}' is not a number") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{name}: '{word}' is not finite")
+        values[name] = number
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"{name} missing from the run log")
+    return values[name]
+
+
+def high(values, name):
+    return need(values, name) > need(values, "r_vdd") / 2
+
+
+def code(values, column):
+    """Trim code of a column from its four pins, MSB first."""
+    bits = [high(values, f"r_trim{4 * column + k}") for k in range(4)]
+    return sum(bit << (3 - k) for k, bit in enumerate(bits))
+
+
+def bias_ready(values, samples=8, bound=0.3e-3):
+    """Time from the end of boost until vbp, sampled at each race start,
+    comes within bound (1% of the unit current) of its last sample and
+    stays there."""
+    times = [need(values, f"r_t_pre{k}") for k in range(1, samples + 1)]
+    levels = [need(values, f"r_vbp_pre{k}") for k in range(1, samples + 1)]
+    final = levels[-1]
+    ready = times[-1]
+    for k in range(samples - 1, -1, -1):
+        if abs(levels[k] - final) > bound:
+            break
+        ready = times[k]
+    return ready - need(values, "r_t_boost_end")
+
+
+def race(values):
+    expected = int(need(values, "r_expected"))
+    t_race = need(values, "r_t_race")
+    fired = [high(values, f"r_win{c}") for c in range(COLUMNS)]
+    ref_fired = high(values, "r_winref")
+    winner = sum(high(values, f"r_winner{b}") << b for b in range(3))
+    valid = high(values, "r_valid")
+    none = high(values, "r_none")
+    only_expected = all(fired[c] == (c == expected) for c in range(COLUMNS)) and not ref_fired
+    figures = {
+        "winner_ok": int(only_expected and valid and not none and winner == expected),
+        "winners_latched": sum(fired) + int(ref_fired),
+        "logic_winner": winner,
+        "cal_periods": (need(values, "r_t_cal_done") - need(values, "r_t_enable")) / PERIOD,
+        "idd_avg_ua": -need(values, "r_idd_avg") * 1e6,
+    }
+    if "r_t_win_expected" in values:
+        figures["winner_delay_us"] = (values["r_t_win_expected"] - t_race) * 1e6
+
+    figures["bias_ready_us"] = bias_ready(values) * 1e6
+
+    trips = {c: values[f"r_trip{c}"] for c in range(COLUMNS) if f"r_trip{c}" in values}
+    if "r_tripref" in values:
+        trips["ref"] = values["r_tripref"]
+    if expected in trips:
+        others = [t for c, t in trips.items() if c != expected]
+        if others:
+            figures["lead_us"] = (min(others) - trips[expected]) * 1e6
+
+    lines = [need(values, f"r_sum{c}_at_rst") for c in range(COLUMNS)] + [need(values, "r_sumref_at_rst")]
+    for c in range(COLUMNS):
+        figures[f"sum{c}_at_rst_mv"] = lines[c] * 1e3
+    figures["sumref_at_rst_mv"] = lines[-1] * 1e3
+    figures["sum_at_rst_max_mv"] = max(lines) * 1e3
+    for c in range(COLUMNS):
+        figures[f"trim_code{c}"] = code(values, c)
+    return figures
+
+
+def column(values):
+    """Column 0 low against the reference high (a), then the other way (b)."""
+    a_ok = not high(values, "r_win0_a") and high(values, "r_winref_a")
+    b_ok = high(values, "r_win0_b") and not high(values, "r_winref_b")
+    figures = {
+        "rank_ok": int(a_ok and b_ok),
+        "low_column_ok": int(a_ok),
+        "high_column_ok": int(b_ok),
+        "trim_code0": code(values, 0),
+        "slope_mv_us": (need(values, "r_ramp_early") - need(values, "r_ramp_late")) * 1e3
+        / ((need(values, "r_t_late") - need(values, "r_t_early")) * 1e6),
+    }
+    return figures
+
+
+def trim(values):
+    """Threshold error of each column against the reference, in counts."""
+    errors_before, errors_after, spacings = [], [], []
+    for c in range(COLUMNS):
+        spacing = need(values, f"r_after{c}") - need(values, f"r_six{c}")
+        if spacing <= 0:
+            raise MeasureError(f"column {c}: six rows did not cross before five")
+        spacings.append(spacing)
+        errors_before.append((need(values, f"r_before{c}") - need(values, "r_beforeref")) / spacing)
+        errors_after.append((need(values, f"r_after{c}") - need(values, "r_afterref")) / spacing)
+    figures = {
+        "error_before_max": max(abs(e) for e in errors_before),
+        "error_after_max": max(abs(e) for e in errors_after),
+        "count_spacing_us": sum(spacings) / len(spacings) * 1e6,
+    }
+    for c in range(COLUMNS):
+        figures[f"error_before{c}"] = errors_before[c]
+        figures[f"error_after{c}"] = errors_after[c]
+        figures[f"trim_code{c}"] = code(values, c)
+    return figures
+
+
+BENCHES = {"race": race, "column": column, "trim": trim}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", ""), "run.log")
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            figures = BENCHES[argv[1]](parse_log(handle.read()))
+    except (OSError, MeasureError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,256 @@
+// =============================================================================
+// treslide_ctrl.sv   Period, calibration and read-out control
+// =============================================================================
+`timescale 1ns / 1ps
+
+module treslide_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cal_start,
+  input  logic        rank,
+  input  logic [9:0]  x_in,
+  input  logic [8:0]  win,
+  output logic [9:0]  xb,
+  output logic        pre,
+  output logic        rst,
+  output logic        cal,
+  output logic        boost,
+  output logic        half,
+  output logic [31:0] trim,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic [2:0]  winner,
+  output logic        valid,
+  output logic        none
+);
+
+  localparam logic [3:0] LastPhase    = 4'd9;
+  localparam logic [4:0] CalTimeout   = 5'd30;
+  localparam logic [3:0] MidCode      = 4'b1000;
+  localparam logic [9:0] RowsOff      = 10'b11111_11111;
+  localparam logic [9:0] CalibRows    = 10'b11111_00000;
+
+  logic [7:0] columns;
+  logic       ref_fired;
+
+  assign columns   = win[7:0];
+  assign ref_fired = win[8];
+
+  // ---------------------------------------------------------------------------
+  // Period counter
+  // ---------------------------------------------------------------------------
+  logic [3:0] phase;
+  logic       precharge;
+  logic       period_end;
+
+  assign period_end = (phase == LastPhase);
+
+  // pre and rst come straight from this flop rather than from a decode of
+  // phase, which could glitch.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase     <= '0;
+      precharge <= 1'b1;
+    end else begin
+      phase     <= period_end ? 4'd0 : phase + 4'd1;
+      precharge <= period_end || (phase < 4'd2);
+    end
+  end
+
+  assign pre = precharge;
+  assign rst = precharge;
+
+  // ---------------------------------------------------------------------------
+  // Calibration request
+  // ---------------------------------------------------------------------------
+  logic [2:0] start_sync;
+  logic       start_seen;
+  logic       start_pending;
+  logic       idle;
+  logic       start_now;
+
+  // The synchroniser is held once calibrated. cal_start is ignored from then
+  // on, and its clock can be gated off in normal mode.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      start_sync <= '0;
+    else if (!cal_done)
+      start_sync <= {start_sync[1:0], cal_start};
+  end
+
+  assign idle       = !cal && !cal_done;
+  assign start_seen = idle && start_sync[1] && !start_sync[2];
+  assign start_now  = idle && (start_pending || start_seen);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      start_pending <= 1'b0;
+    else if (period_end)
+      start_pending <= 1'b0;
+    else if (start_seen)
+      start_pending <= 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Calibration sequencer
+  // ---------------------------------------------------------------------------
+  logic [7:0][3:0] code;
+  logic [7:0][3:0] code_next;
+  logic            sar;
+  logic            sar_next;
+  logic            cal_next;
+  logic            cal_done_next;
+  logic            cal_fail_next;
+  logic [1:0]      trial_bit;
+  logic [1:0]      trial_bit_next;
+  logic [4:0]      elapsed;
+  logic [4:0]      elapsed_next;
+  logic            ref_seen;
+  logic            ref_seen_next;
+  logic [3:0]      trial_mask;
+  logic            timed_out;
+  logic            calibration_step;
+
+  assign trial_mask = 4'b0001 << trial_bit;
+  assign timed_out        = (elapsed == CalTimeout - 5'd1);
+  assign calibration_step = period_end && (cal || start_now);
+
+  // Decisions use win as latched at the end of the race. The SAR gets its own
+  // 30-period limit, counted from its first race, to avoid hanging on a
+  // reference that stops firing.
+  always_comb begin
+    code_next      = code;
+    sar_next       = sar;
+    cal_next       = cal;
+    cal_done_next  = cal_done;
+    cal_fail_next  = cal_fail;
+    trial_bit_next = trial_bit;
+    elapsed_next   = elapsed;
+    ref_seen_next  = ref_seen;
+
+    if (start_now) begin
+      // start
+      code_next      = {8{MidCode}};
+      sar_next       = 1'b0;
+      cal_next       = 1'b1;
+      cal_fail_next  = 1'b0;
+      trial_bit_next = 2'd3;
+      elapsed_next   = '0;
+      ref_seen_next  = 1'b0;
+    end else if (cal && !sar) begin
+      // ready test
+      elapsed_next  = elapsed + 5'd1;
+      ref_seen_next = ref_fired;
+      if (ref_fired && ref_seen) begin
+        sar_next     = 1'b1;
+        elapsed_next = '0;
+      end else if (timed_out) begin
+        cal_next      = 1'b0;
+        cal_fail_next = 1'b1;
+      end
+    end else if (cal && ref_fired) begin
+      // successive approximation
+      elapsed_next = elapsed + 5'd1;
+      for (int column = 0; column < 8; column++) begin
+        code_next[column] = (code[column] & ~trial_mask) | (trial_mask >> 1);
+        if (!columns[column])
+          code_next[column] = code_next[column] | trial_mask;
+      end
+      trial_bit_next = trial_bit - 2'd1;
+      if (trial_bit == 2'd0) begin
+        sar_next      = 1'b0;
+        cal_next      = 1'b0;
+        cal_done_next = 1'b1;
+      end
+    end else if (cal && !timed_out) begin
+      // race repeated
+      elapsed_next = elapsed + 5'd1;
+    end else if (cal) begin
+      // no reference, search abandoned
+      code_next     = {8{MidCode}};
+      sar_next      = 1'b0;
+      cal_next      = 1'b0;
+      cal_fail_next = 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code      <= {8{MidCode}};
+      sar       <= 1'b0;
+      cal       <= 1'b0;
+      cal_done  <= 1'b0;
+      cal_fail  <= 1'b0;
+      trial_bit <= 2'd3;
+      elapsed   <= '0;
+      ref_seen  <= 1'b0;
+    end else if (calibration_step) begin
+      code      <= code_next;
+      sar       <= sar_next;
+      cal       <= cal_next;
+      cal_done  <= cal_done_next;
+      cal_fail  <= cal_fail_next;
+      trial_bit <= trial_bit_next;
+      elapsed   <= elapsed_next;
+      ref_seen  <= ref_seen_next;
+    end
+  end
+
+  // rows and half unit
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      xb   <= RowsOff;
+      half <= 1'b0;
+    end else if (period_end) begin
+      xb   <= cal_next ? CalibRows : (cal_done_next ? ~x_in : RowsOff);
+      half <= cal_done_next && !rank;
+    end
+  end
+
+  // Raise boost on the edge that starts calibration and drop it one cycle
+  // later. It is the only output that changes outside a period start.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      boost <= 1'b0;
+    else if (boost)
+      boost <= 1'b0;
+    else if (period_end && start_now)
+      boost <= 1'b1;
+  end
+
+  // trim pins, MSB first
+  for (genvar column = 0; column < 8; column++) begin : g_trim
+    assign trim[4 * column +: 4] = {code[column][0], code[column][1],
+                                    code[column][2], code[column][3]};
+  end
+
+  // ---------------------------------------------------------------------------
+  // Race read-out
+  // ---------------------------------------------------------------------------
+  logic       single;
+  logic [2:0] fired_index;
+
+  assign single  = (columns != 8'd0) && ((columns & (columns - 8'd1)) == 8'd0);
+
+  always_comb begin
+    fired_index = '0;
+    for (int column = 0; column < 8; column++)
+      if (columns[column])
+        fired_index = 3'(column);
+  end
+
+  // Only a period that ran in normal mode is read out.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      valid  <= 1'b0;
+      none   <= 1'b0;
+      winner <= '0;
+    end else if (period_end && cal_done) begin
+      valid <= single && !ref_fired;
+      none  <= ref_fired && (columns == 8'd0);
+      if (single && !ref_fired)
+        winner <= fired_index;
+    end
+  end
+
+endmodule

@@ -1,0 +1,161 @@
+# ==============================================================================
+# test_measure.py   known answers for bench/measure.py
+# ==============================================================================
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+HERE = pathlib.Path(__file__).parent
+sys.path.insert(0, str(HERE.parent / "bench"))
+import measure  # noqa: E402
+
+RACE_LOG = HERE / "cases" / "race_good.log"
+
+
+def race_values():
+    return measure.parse_log(RACE_LOG.read_text())
+
+
+def trim_values(before, after, spacing=0.2e-6):
+    values = {"r_vdd": 1.2, "r_beforeref": 30e-6, "r_afterref": 110e-6}
+    for c in range(8):
+        values[f"r_before{c}"] = 30e-6 + before[c] * spacing
+        values[f"r_after{c}"] = 110e-6 + after[c] * spacing
+        values[f"r_six{c}"] = values[f"r_after{c}"] - spacing
+        for k in range(4):
+            values[f"r_trim{4 * c + k}"] = 0.0
+    return values
+
+
+# race
+def test_race_known_answer():
+    figures = measure.race(race_values())
+    assert figures["winner_ok"] == 1
+    assert figures["cal_periods"] == pytest.approx(6.59)
+    assert figures["idd_avg_ua"] == pytest.approx(0.65)
+    assert figures["bias_ready_us"] == pytest.approx(42.0)
+    assert figures["winner_delay_us"] == pytest.approx(1.3)
+    assert figures["lead_us"] == pytest.approx(0.46)
+    assert figures["sum_at_rst_max_mv"] == pytest.approx(9.0)
+    assert [figures[f"trim_code{c}"] for c in range(8)] == [8, 7, 9, 0, 15, 8, 10, 6]
+
+
+def test_race_worst_in_both_orders():
+    values = race_values()
+    # a sample inside the bound before one outside it does not count
+    values["r_vbp_pre2"] = values["r_vbp_pre8"]
+    assert measure.race(values)["bias_ready_us"] == pytest.approx(42.0)
+    values["r_vbp_pre4"] = values["r_vbp_pre8"] - 0.31e-3
+    assert measure.race(values)["bias_ready_us"] == pytest.approx(42.0)
+    values["r_vbp_pre4"] = values["r_vbp_pre8"] + 0.29e-3
+    assert measure.race(values)["bias_ready_us"] == pytest.approx(32.0)
+    values["r_trip6"], values["r_trip1"] = values["r_trip1"], values["r_trip6"]
+    assert measure.race(values)["lead_us"] == pytest.approx(0.46)
+    values["r_sum0_at_rst"], values["r_sum7_at_rst"] = 0.009, 0.002
+    assert measure.race(values)["sum_at_rst_max_mv"] == pytest.approx(9.0)
+
+
+def test_race_two_winners_fail():
+    values = race_values()
+    values["r_win3"] = 1.2
+    assert measure.race(values)["winner_ok"] == 0
+
+
+def test_race_reference_or_logic_disagreeing_fail():
+    values = race_values()
+    values["r_winref"] = 1.2
+    assert measure.race(values)["winner_ok"] == 0
+    values = race_values()
+    values["r_winner1"] = 1.2
+    assert measure.race(values)["winner_ok"] == 0
+    values = race_values()
+    values["r_valid"] = 0.0
+    assert measure.race(values)["winner_ok"] == 0
+
+
+def test_race_wrong_column_fails():
+    values = race_values()
+    values["r_win5"], values["r_win4"] = 0.0, 1.2
+    assert measure.race(values)["winner_ok"] == 0
+
+
+def test_race_missing_input_fails():
+    values = race_values()
+    del values["r_t_cal_done"]
+    with pytest.raises(measure.MeasureError):
+        measure.race(values)
+
+
+def test_average_with_interval_is_read():
+    assert measure.parse_log("r_idd_avg = -6.5e-07 from= 1.0e-04 to= 1.1e-04\n") == {"r_idd_avg": -6.5e-07}
+
+
+def test_garbled_number_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.parse_log("r_t_race = 1.2.3e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.parse_log("r_t_race = nan\n")
+
+
+# trim
+def test_trim_known_answer():
+    before = [0.1, -0.2, 0.3, 0.6, 0.0, -0.1, -0.7, 0.2]
+    after = [0.05, -0.06, 0.02, 0.1, -0.12, 0.0, 0.03, -0.01]
+    figures = measure.trim(trim_values(before, after))
+    assert figures["error_before_max"] == pytest.approx(0.7)
+    assert figures["error_after_max"] == pytest.approx(0.12)
+    assert figures["count_spacing_us"] == pytest.approx(0.2)
+    assert figures["error_before3"] == pytest.approx(0.6)
+
+
+def test_trim_worst_in_both_orders():
+    before = [0.7, 0, 0, 0, 0, 0, 0, -0.3]
+    assert measure.trim(trim_values(before, [0] * 8))["error_before_max"] == pytest.approx(0.7)
+    assert measure.trim(trim_values(before[::-1], [0] * 8))["error_before_max"] == pytest.approx(0.7)
+
+
+def test_trim_swapped_spacing_fails():
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_six2"], values["r_after2"] = values["r_after2"], values["r_six2"]
+    with pytest.raises(measure.MeasureError):
+        measure.trim(values)
+
+
+# column
+def column_values(win0_a, winref_a, win0_b, winref_b):
+    values = {"r_vdd": 1.2, "r_win0_a": win0_a, "r_winref_a": winref_a, "r_win0_b": win0_b,
+              "r_winref_b": winref_b, "r_ramp_early": 0.30, "r_ramp_late": 0.23,
+              "r_t_early": 100.5e-6, "r_t_late": 104e-6}
+    for k in range(4):
+        values[f"r_trim{k}"] = 1.2 if k == 0 else 0.0
+    return values
+
+
+def test_column_known_answer():
+    figures = measure.column(column_values(0.0, 1.2, 1.2, 0.0))
+    assert figures["rank_ok"] == 1
+    assert figures["trim_code0"] == 8
+    assert figures["slope_mv_us"] == pytest.approx(20.0)
+
+
+def test_column_each_way_and_both_latched_fail():
+    assert measure.column(column_values(1.2, 0.0, 1.2, 0.0))["rank_ok"] == 0
+    assert measure.column(column_values(0.0, 1.2, 0.0, 1.2))["rank_ok"] == 0
+    assert measure.column(column_values(1.2, 1.2, 1.2, 0.0))["rank_ok"] == 0
+
+
+# command line
+def test_command_missing_log_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(HERE.parent / "bench" / "measure.py"), "race",
+                             str(tmp_path / "absent.log")], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "winner_ok" not in result.stdout
+
+
+def test_command_prints_figures():
+    result = subprocess.run([sys.executable, str(HERE.parent / "bench" / "measure.py"), "race",
+                             str(RACE_LOG)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "winner_ok = 1" in result.stdout.splitlines()

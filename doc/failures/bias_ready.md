@@ -1,0 +1,42 @@
+# Bias readiness after boost
+
+## 1 What failed
+
+The boost pull-down cannot bring vbp within 1% of its final current inside two 10 us
+periods. The bias bench (4 pF on vbp, boost from 10 us to 11 us) measures the times below,
+counted from the end of boost.
+
+| Corner | Ready after boost (us) |
+|---|---|
+| tt, 1.20 V, 27 C | 35.6 |
+| ss, 1.08 V, 0 C | 32.9 |
+| ff, 1.32 V, 70 C | 38.9 |
+| sf, 1.08 V, 0 C | 33.1 |
+| fs, 1.32 V, 70 C | 39.0 |
+
+Without boost the same bench needs 61 us at tt. With 6 pF on vbp, which is 240 unit gates
+at the 25 fF that one unit measures at 10 nA, boost gives 43 us.
+
+## 2 Cause
+
+Near its final value vbp settles with the time constant C nU_T / I_ref of the diode, about
+7 us for 4.6 pF and 20 nA. From any landing more than a few tens of percent away in
+current, reaching 1% takes about ln(100), or 4.6, time constants, whatever the pull-down
+did before. Meeting 20 us would need a landing within about 5 mV of the final value, and
+that value is known only to the slow node itself. A pull-down tuned to land close at tt
+(W = 0.15 um, L = 40 um, 26 us) lands above the final value at ss and needs 46 us there.
+
+## 3 Fix
+
+No fix was found within the block. The pull-down (W = 0.15 um, L = 10 um) is sized to land
+below the final value at every corner, which holds recovery near 4.6 time constants. The
+calibration's ready test (winref in two successive periods) must therefore expect about
+four periods after boost.
+
+## 4 Pull-down leakage
+
+The first pull-down returned to vssa and leaked 1.1 nA into vbp at ff, 70 C with boost low,
+which is 5% of the reference. In this kit a longer lv nFET is not a cure: at Vgs = 0 a
+W = 0.15 um device leaks 0.27 nA at L = 0.13 um, 3.6 nA at L = 1 um and 0.49 nA at L = 30 um.
+The pull-down now returns to the complement of boost, which sits at vdda while boost is
+low, so its gate is well below both terminals and the unit current at ff is unchanged.
