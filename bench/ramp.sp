@@ -2,7 +2,7 @@ treslide ramp loaded by nine column sinks
 * ==============================================================================
 * ramp.sp   loaded ramp slope, start, settling and supply current
 * ==============================================================================
-.options reltol=1e-4 abstol=1e-15 method=gear
+.options reltol=1e-4 abstol=1e-15 chgtol=1e-17 method=gear
 
 * ------------------------------------------------------------------------------
 * supplies and reference
@@ -40,7 +40,7 @@ Xramp     vdda_ramp  vssa   vbp   pre    ramp  treslide_ramp
 * ramp load: nine column sinks, each on a summing line fed by five units
 * ------------------------------------------------------------------------------
 .subckt column_load vdda vssa vbp ramp
-Xsink     line   ramp  vssa  vssa  sg13_lv_nmos w=1u l=32u ng=1
+Xsink     line   ramp  vssa  vssa  sg13_lv_nmos w=1.5u l=20u ng=1
 Xunit1    line   vbp   vdda  vdda  sg13_lv_pmos w=2u l=4u  ng=1
 Xunit2    line   vbp   vdda  vdda  sg13_lv_pmos w=2u l=4u  ng=1
 Xunit3    line   vbp   vdda  vdda  sg13_lv_pmos w=2u l=4u  ng=1
