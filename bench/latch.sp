@@ -47,7 +47,7 @@ Rcal     cal_src     cal         1k
 * ramp
 * ------------------------------------------------------------------------------
 * replica sink on twelve units
-XMrep    replica     replica     0       0       sg13_lv_nmos w=1u l=32u ng=1
+XMrep    replica     replica     0       0       sg13_lv_nmos w=1.5u l=20u ng=1
 XRu1     replica     vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XRu2     replica     vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XRu3     replica     vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
@@ -77,7 +77,7 @@ XUa3     sum_a       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XUa4     sum_a       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XUa5     sum_a       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XUa6     sum_a       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
-XMsink_a sum_a       ramp_a      0       0       sg13_lv_nmos w=1u   l=32u   ng=1
+XMsink_a sum_a       ramp_a      0       0       sg13_lv_nmos w=1.5u l=20u   ng=1
 XMrst_a  sum_a       pre         0       0       sg13_lv_nmos w=0.3u l=0.13u ng=1
 Csum_a   sum_a       0           60f
 
@@ -90,7 +90,7 @@ XUb3     sum_b       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XUb4     sum_b       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XUb5     sum_b       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
 XUb6     sum_b       vbp vstim vstim sg13_lv_pmos w=2u l=4u ng=1
-XMsink_b sum_b       ramp_b      0       0       sg13_lv_nmos w=1u   l=32u   ng=1
+XMsink_b sum_b       ramp_b      0       0       sg13_lv_nmos w=1.5u l=20u   ng=1
 XMrst_b  sum_b       pre         0       0       sg13_lv_nmos w=0.3u l=0.13u ng=1
 Csum_b   sum_b       0           60f
 

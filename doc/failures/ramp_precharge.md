@@ -41,3 +41,10 @@ replica, 132 nA for the discharge (60 nA input and 72 nA output), 108 nA for the
 bias averaged over the period, and about 16 nA in switching. The systematic offset
 of the follower is about +0.4 mV. Its mismatch was not simulated; the W = 2 um, L = 8 um
 lower devices should give about 1 mV sigma.
+
+## 5 Later change
+
+The sizes above belong to the first sink (W = 1 um, L = 32 um). When the sink became
+W = 1.5 um, L = 20 um (see sink_inversion.md), the follower copies gained a cascode to hold
+their drains at the replica's level, and the discharge became four units into a 7:10
+mirror. The ramp block now draws about 333 nA at tt.
