@@ -27,6 +27,7 @@ bench/trim_stimulus.spice &: bench/gen_stimulus.py
 test: test-python test-generated test-ctrl
 
 test-python:
+	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
 # The committed netlists must be what their generators type out.

@@ -96,7 +96,7 @@ XIO   vddd clk rst_n cal_start rank
 set num_threads=1
 save v(vdda) v(pre) v(ramp) v(win0) v(winref) v(trim0) v(trim1) v(trim2) v(trim3)
 cd $ROOT
-tran 10n 126.5u
+tran 100n 126.5u
 meas tran r_vdd find v(vdda) at=100u
 let vh = r_vdd/2
 

@@ -184,13 +184,20 @@ def ranking(title, low, high):
 
 
 def trim():
-    s = Stimulus("trim_stimulus.spice   calibration, then five and six rows", from_zero=False)
+    s = Stimulus("trim_stimulus.spice   calibration, five and six rows, then an empty race",
+                 from_zero=False)
     s.rank.set(1e-6, 1)
     s.write(6e-6, ALL_ONES)
     s.cal_start.set(7.8e-6, 1)
     s.cal_start.set(9.2e-6, 0)
-    s.rows(100e-6, FIVE_ROWS)
-    s.rows(110e-6, range(6))
+    # The logic applies rows only once calibration is done (about 75 us at
+    # typical); the deck checks that it was done before the five-row race.
+    s.rows(80e-6, FIVE_ROWS)
+    s.rows(90e-6, range(6))
+    # Every row off and the reference's half unit on, as in normal use: no
+    # trimmed empty column may win, and the logic must report none.
+    s.rows(100e-6, ())
+    s.rank.set(100e-6, 0)
     return s
 
 

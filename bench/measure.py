@@ -130,11 +130,15 @@ def column(values):
 
 def trim(values):
     """Threshold error of each column against the reference, in counts."""
+    if need(values, "r_t_cal_done") >= need(values, "r_t_after"):
+        raise MeasureError("calibration was not done before the five-row race")
     errors_before, errors_after, spacings = [], [], []
+    t_after, t_six = need(values, "r_t_after"), need(values, "r_t_six")
     for c in range(COLUMNS):
-        spacing = need(values, f"r_after{c}") - need(values, f"r_six{c}")
+        # trip times from the start of each race; six rows must trip sooner
+        spacing = (need(values, f"r_after{c}") - t_after) - (need(values, f"r_six{c}") - t_six)
         if spacing <= 0:
-            raise MeasureError(f"column {c}: six rows did not cross before five")
+            raise MeasureError(f"column {c}: six rows did not trip sooner than five")
         spacings.append(spacing)
         errors_before.append((need(values, f"r_before{c}") - need(values, "r_beforeref")) / spacing)
         errors_after.append((need(values, f"r_after{c}") - need(values, "r_afterref")) / spacing)
@@ -143,6 +147,15 @@ def trim(values):
         "error_after_max": max(abs(e) for e in errors_after),
         "count_spacing_us": sum(spacings) / len(spacings) * 1e6,
     }
+    # Empty race: no trimmed empty column may win, and the logic must report
+    # none. Whether the reference (with its half unit) and any column tripped
+    # in the race is printed as well.
+    columns = [values[f"r_empty{c}"] for c in range(COLUMNS) if f"r_empty{c}" in values]
+    figures["empty_none"] = int(high(values, "r_empty_none") and not high(values, "r_empty_valid"))
+    figures["empty_ref_tripped"] = int("r_emptyref" in values)
+    figures["empty_columns_tripped"] = len(columns)
+    if "r_emptyref" in values and columns:
+        figures["empty_margin_us"] = (min(columns) - values["r_emptyref"]) * 1e6
     for c in range(COLUMNS):
         figures[f"error_before{c}"] = errors_before[c]
         figures[f"error_after{c}"] = errors_after[c]

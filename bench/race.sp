@@ -22,7 +22,7 @@ save v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(tri
 
 * the cosim library path is relative to the project root
 cd $ROOT
-tran 10n 126.5u
+tran 100n 126.5u
 
 * calibration and bias
 meas tran r_vdd find v(vdda) at=100u

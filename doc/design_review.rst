@@ -82,7 +82,8 @@ row says so and the item stands in ``signoff/pending``.
      - The CPU budget exceeds CI's aim.
      - medium
      - Budgets per bench, faults aimed at short benches.
-     - Full sign-off with wall and CPU time in README.md.
+     - Full sign-off with wall and CPU time in README.md. The per-run budgets are missed by a
+       factor of 2 to 8 (doc/failures/cpu_budget.md); still open.
    * - R11
      - The ramp discharge ignores the sink gates, so the slope is low and low counts trip after
        the race.
@@ -97,8 +98,11 @@ row says so and the item stands in ``signoff/pending``.
      - The reference carries an extra half unit on its own enable (``half``), on in normal
        operation and off in calibration and whenever the test input ``rank`` is high. An empty
        column then needs code 12 or more to beat it.
-     - Not built yet: an empty pattern after calibration in the mismatch seeds (pending
-       ``empty_pattern``).
+     - trim bench: after calibration on each of the 16 mismatch seeds, a race with every row
+       off and ``half`` on prints ``empty_none`` (no column won and the logic reports none),
+       ``empty_ref_tripped`` and ``empty_columns_tripped``; project row ``empty_pattern``. The
+       reference trips only near the end of the race (doc/failures/empty_race_reference.md), so
+       the logic reports none whenever no column fired.
    * - S2
      - The column row can be met by the schematic column, and nothing holds the drawn column to
        DRC, LVS or its extracted ranking.

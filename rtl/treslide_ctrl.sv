@@ -239,7 +239,9 @@ module treslide_ctrl (
         fired_index = 3'(column);
   end
 
-  // Only a period that ran in normal mode is read out.
+  // Only a period that ran in normal mode is read out. none means that no
+  // column fired: the reference won, or nothing tripped within the race (the
+  // reference's 1.5 units trip late in the race, see doc/failures).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       valid  <= 1'b0;
@@ -247,7 +249,7 @@ module treslide_ctrl (
       winner <= '0;
     end else if (period_end && cal_done) begin
       valid <= single && !ref_fired;
-      none  <= ref_fired && (columns == 8'd0);
+      none  <= (columns == 8'd0);
       if (single && !ref_fired)
         winner <= fired_index;
     end

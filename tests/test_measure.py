@@ -18,14 +18,19 @@ def race_values():
     return measure.parse_log(RACE_LOG.read_text())
 
 
-def trim_values(before, after, spacing=0.2e-6):
-    values = {"r_vdd": 1.2, "r_beforeref": 30e-6, "r_afterref": 110e-6}
+def trim_values(before, after, spacing=0.2e-6, trip=3.9e-6):
+    """Five-row race from 87.5 us, six-row race from 97.5 us: six rows trip
+    one spacing sooner after their race start, though later in time."""
+    values = {"r_vdd": 1.2, "r_beforeref": 30e-6, "r_t_cal_done": 75.5e-6,
+              "r_t_after": 87.5e-6, "r_t_six": 97.5e-6, "r_afterref": 87.5e-6 + trip}
     for c in range(8):
         values[f"r_before{c}"] = 30e-6 + before[c] * spacing
-        values[f"r_after{c}"] = 110e-6 + after[c] * spacing
-        values[f"r_six{c}"] = values[f"r_after{c}"] - spacing
+        values[f"r_after{c}"] = 87.5e-6 + trip + after[c] * spacing
+        values[f"r_six{c}"] = 97.5e-6 + trip + after[c] * spacing - spacing
         for k in range(4):
             values[f"r_trim{4 * c + k}"] = 0.0
+        values[f"r_empty{c}"] = 114.1e-6 + 0.1e-6 * c
+    values.update({"r_empty_none": 1.2, "r_empty_valid": 0.0, "r_emptyref": 113.5e-6})
     return values
 
 
@@ -116,9 +121,61 @@ def test_trim_worst_in_both_orders():
     assert measure.trim(trim_values(before[::-1], [0] * 8))["error_before_max"] == pytest.approx(0.7)
 
 
+def test_trim_empty_race_known_answer():
+    figures = measure.trim(trim_values([0] * 8, [0] * 8))
+    assert figures["empty_none"] == 1
+    assert figures["empty_margin_us"] == pytest.approx(0.6)
+
+
+def test_trim_empty_margin_takes_the_earliest_column_in_both_orders():
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_empty6"] = 113.3e-6
+    assert measure.trim(values)["empty_margin_us"] == pytest.approx(-0.2)
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_empty1"] = 113.3e-6
+    assert measure.trim(values)["empty_margin_us"] == pytest.approx(-0.2)
+
+
+def test_trim_empty_race_false_winner_fails():
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_empty_valid"] = 1.2
+    assert measure.trim(values)["empty_none"] == 0
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_empty_none"] = 0.0
+    assert measure.trim(values)["empty_none"] == 0
+
+
+def test_trim_empty_race_counts_what_tripped():
+    values = trim_values([0] * 8, [0] * 8)
+    del values["r_emptyref"], values["r_empty3"]
+    figures = measure.trim(values)
+    assert figures["empty_ref_tripped"] == 0
+    assert figures["empty_columns_tripped"] == 7
+    assert "empty_margin_us" not in figures
+    assert figures["empty_none"] == 1
+
+
+def test_trim_empty_race_missing_logic_output_fails():
+    values = trim_values([0] * 8, [0] * 8)
+    del values["r_empty_none"]
+    with pytest.raises(measure.MeasureError):
+        measure.trim(values)
+
+
+def test_trim_late_calibration_fails():
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_t_cal_done"] = 88e-6
+    with pytest.raises(measure.MeasureError):
+        measure.trim(values)
+
+
 def test_trim_swapped_spacing_fails():
     values = trim_values([0] * 8, [0] * 8)
-    values["r_six2"], values["r_after2"] = values["r_after2"], values["r_six2"]
+    values["r_six2"] = values["r_t_six"] + 3.9e-6 + 0.2e-6
+    with pytest.raises(measure.MeasureError):
+        measure.trim(values)
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_t_six"], values["r_t_after"] = values["r_t_after"], values["r_t_six"]
     with pytest.raises(measure.MeasureError):
         measure.trim(values)
 

@@ -247,9 +247,12 @@ module treslide_ctrl_tb;
     forced_win = 9'b1_0000_1000;
     wait_periods(1);
     check(!valid && !none, "winner with reference");
+    forced_win = 9'b0_0000_0000;
+    wait_periods(1);
+    check(!valid && none, "nothing fired");
     forced_win = 9'b0_0000_0001;
     wait_periods(1);
-    check(valid && winner == 3'd0, "winner column 0");
+    check(valid && !none && winner == 3'd0, "winner column 0");
 
     // start ignored once calibrated
     wait_phase(2);

@@ -37,6 +37,23 @@ The blocks and their main nets are shown below. Each block is one hand-written S
 
 RESULTS_TABLE
 
+### Benches
+
+| Bench | Deck | What it runs |
+|---|---|---|
+| race | bench/race.sp | whole IP and treslide_ctrl (d_cosim), supplies and ibias from 0 V, all-ones write, calibration, one decision at five units a column, the two-count-margin pattern, one decision |
+| column | bench/column.sp | column 0 and the reference with the ramp, bias, inhibit and logic, the ramp loaded by seven more sinks; calibration, then 6 against 7 both ways |
+| rank | bench/rank.sp | as column, 9 against 10 both ways |
+| trim | bench/trim.sp | whole IP and logic on 16 fixed mismatch seeds: one mid-code race, calibration, five and six rows (count spacing), then a race with every row off |
+| ramp | bench/ramp.sp | ramp block with nine sink gates on its node |
+
+bench/measure.py turns each deck's raw crossings into the figures of the rows; tests/test_measure.py
+holds it to known answers. bench/latch.sp and bench/bias.sp are block benches used while
+designing. They are not in the sign-off configuration; the figures quoted from them in doc/failures
+come from runs with a `[[bench]]` entry added to a scratch copy of signoff/treslide.toml.
+bench/ctrl_io.spice and the four *_stimulus.spice files are typed out by bench/gen_ctrl_io.py and
+bench/gen_stimulus.py, and `make test` checks that they match.
+
 ## 3 Use
 
 Two commands do everything, from a clone with the tools of the machine image installed.
@@ -57,3 +74,19 @@ signoff/pending, the list of what is not met or not built yet.
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/treslide.toml BENCH --corner tt_1p20V_27C`.
+
+## 4 Notes on the tools
+
+- ngspice's d_cosim shim for Verilator tests output bits with an int-wide shift, which loses
+  output bits 31 and up (the logic has 54). mk/logic.mk builds the library from a copy of the shim
+  with the shift widened, in a scratch folder outside the project (doc/failures/cosim_output_bits.md).
+- Every deck sets num_threads=1, reltol=1e-4, abstol=1e-15, chgtol=1e-17 and method=gear
+  (doc/failures/latch_bench_chgtol.md gives the reason for chgtol).
+
+## 5 Not built yet
+
+signoff/pending lists every row of the specification that is not met and every part that is not
+built yet: the Python model, the logic's own bench, reset test and flow, the drawn and extracted
+column with its configuration of kind analog, the four planted faults and the datasheet.
+doc/design_review.rst gives the review's findings and the run that covers each.
+

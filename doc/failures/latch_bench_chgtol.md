@@ -17,3 +17,19 @@ error check ignored them and accepted steps that jumped between the two states o
 The bench sets chgtol=1e-17 and keeps the default trtol. It then gives the same figures at every
 corner with maximum steps of 5, 10 and 20 ns. It also prints inhibit_ns, which turns negative if a
 latch sets before its detector fires. Any bench that contains these latches needs the same option.
+
+## 4 Looser values tried for speed
+
+To shorten the whole-circuit benches, looser values were run on the schematic (2026-12-24):
+
+| chgtol | latch bench, ss 1.08 V 0 C | latch bench, ff 1.32 V 70 C | column bench, tt |
+|---|---|---|---|
+| 1e-17 | losing latch stays low (1.1 mV), inhibit_ns 1.28 | inhibit_ns 0.61 | rank_ok 1, 412 CPU-s |
+| 1e-16 | losing latch stays low (1.0 mV), inhibit_ns 1.29 | inhibit_ns 0.61 | rank_ok 1, 361 CPU-s |
+| 1e-15 | losing latch sets (1.08 V) | inhibit_ns 0.61 | "Timestep too small" at 50.8 us |
+
+1e-15 is wrong at ss. 1e-16 gave the same figures and 12% less CPU time on the column bench, too
+little to change a setting that every bench shares without a whole run at every corner, so all
+benches keep 1e-17. A larger maximum step (100 ns instead of 10 ns) gave the same column figures
+(slope 21.05 against 21.04 mV/us) and 8% less CPU time, and is used by the race, trim and column
+benches.
