@@ -35,7 +35,55 @@ The blocks and their main nets are shown below. Each block is one hand-written S
 
 ## 2 Results
 
-RESULTS_TABLE
+All figures below come from one run: `.ci/run` on a clean clone of main on 2026-12-24, which ran
+`signoff run signoff/treslide.toml` (verdict SIGNOFF OPEN, everything that failed is in
+signoff/pending). Every figure is from the schematic netlist: nothing is drawn or extracted yet,
+and the Python model is not built yet. Corners are those of signoff/treslide.limits.toml: tt 1.20 V
+27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C; trim runs 16 fixed mismatch
+seeds at tt.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| winner_typical: single correct winner, two-count margin, after calibration, typical | at least 1 | 1 | tt | met, schematic |
+| winner: the same at every corner | at least 1 | 1 | all five corners | met, schematic |
+| calibration_periods: calibration done, ramp periods from enable | at most 40 | 6.67 periods | all five corners | met, schematic |
+| winner_delay_slow: winner output after the race starts | at most 10 us | 2.85 us | ss | met, schematic |
+| supply_current: average supply current, five active units a column | at most 2 uA | 0.956 uA | tt | met, schematic |
+| supply_current_1ua (stretch) | at most 1 uA | 0.956 uA | tt | met, schematic |
+| column_rank_6_7: counts 6 and 7 ranked both ways after calibration | at least 1 | 1 | all five corners | met on the schematic column only; the drawn column is pending |
+| rank_9_10_slow (stretch): counts 9 and 10 ranked both ways | at least 1 | 1 | ss | met, schematic |
+| trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.161 count | tt, seed 13 of 16 | met, schematic |
+| trim_error_before (printed, no limit) | none | 0.369 count (greatest of 16 seeds) | tt | printed, schematic |
+| model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations, logic_area | as locked | not measured | | not built yet, in signoff/pending |
+| ramp_slope (project row): ramp slope, node loaded by nine sinks | 19 to 21 mV/us | 19.76 mV/us | tt | met, schematic |
+| empty_pattern (project row): no active cell after calibration, logic reports none | at least 1 | 1 in all 16 seeds | tt | met, schematic |
+
+Figures that the benches print besides the rows, from the same run (schematic):
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| race: supply current, uA | 0.956 | 0.931 | 1.150 | 0.942 | 0.988 |
+| race: winner delay after the race starts, us | 2.86 | 2.85 | 2.71 | 2.79 | 3.00 |
+| race: winner's lead over the runner-up's trip, us | 0.93 | 0.89 | 0.91 | 0.86 | 1.04 |
+| race: highest summing line at the fall of rst, mV | 0.22 | 0.26 | -3.57 | -2.84 | 0.10 |
+| race: trim codes of the eight columns | all 7 | all 7 | all 9 | all 7 | all 7 |
+| race: bias_ready_us (marks the mode-change step, doc/failures/bias_ready.md) | 72.0 | 72.0 | 72.0 | 72.0 | 72.0 |
+| column: ramp slope with the column's loads, mV/us | 21.05 | 20.74 | 21.50 | 21.61 | 20.07 |
+
+Trim bench, 16 seeds at tt: count spacing near count 5 from 0.357 to 0.398 us (the plan assumed
+0.22 us); in the empty race no column tripped in any seed, and the reference with its extra half
+unit tripped before the end of the race in 8 of the 16 (doc/failures/empty_race_reference.md).
+
+### CPU time
+
+The same run took 1 h 22 min of wall time and 608 CPU-minutes (36,466 s user time, `/usr/bin/time
+-v bash .ci/run`, eight cores, make test included); signoff's spec check took 4,916 s of it. Each
+ngspice run uses one thread, and with eight runs on eight cores their wall times stand for their
+CPU times: race at ss 1,532 s (25.5 min), race at the other corners 1,334 to 1,530 s, a trim seed
+1,606 to 1,845 s, column and rank 362 to 387 s, ramp 5 s. The race bench at the slow corner passes
+the 8 CPU-minute budget of the plan by a factor of 3.2 (a separate `/usr/bin/time signoff sim
+signoff/treslide.toml race --corner ss_1p08V_0C` gave 24.8 CPU-minutes), and the whole run passes
+CI's aim of 30 minutes by a factor of 2.7 (doc/failures/cpu_budget.md).
 
 ### Benches
 

@@ -12,6 +12,10 @@ and 200 CPU-minutes for the whole sign-off. On the schematic, one ngspice thread
 | race, ss 1.08 V 0 C (`signoff sim ... race --corner ss_1p08V_0C`) | 126.5 us | 24.8 min | 8 min |
 | trim, tt, four seeds (`signoff sim ... trim --corner tt_1p20V_27C --samples 4`) | 117 us | 30.9 min a seed | 4 min |
 | column, tt (`signoff sim ... column --corner tt_1p20V_27C`) | 126.5 us | 6.9 min | 3 min |
+| whole sign-off in `.ci/run` on a clean clone, eight cores | all benches | 608 min (1 h 22 min wall) | 200 min (30 min wall) |
+
+In that whole run each ngspice run took, in wall time with eight runs on eight cores: race 1,334 to
+1,532 s (ss 1,532 s), a trim seed 1,606 to 1,845 s, column and rank 362 to 387 s.
 
 With the default limit of 30 minutes a run, the first race and trim runs at tt were stopped by
 signoff while eight other runs shared the cores.

@@ -26,3 +26,7 @@ has not been simulated. The reference itself still trips late in the race; a low
 or a lighter summing line, which would bring the low counts into the race, is left to the
 corner work, and the trim bench prints `empty_ref_tripped` and `empty_columns_tripped` so that it
 stays visible.
+
+In the whole sign-off run of 2026-12-24 (`.ci/run`, 16 seeds at tt, schematic) no empty column
+tripped in any seed, the reference tripped before the end of the race in 8 of the 16, and the logic
+reported none in all 16 (row `empty_pattern` met).
