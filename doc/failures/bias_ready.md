@@ -47,7 +47,8 @@ The race bench at tt (`signoff sim signoff/treslide.toml race --corner tt_1p20V_
 2026-12-24) samples vbp at each race start after boost: 0.819, 0.877, 0.897, 0.905, 0.908 and
 0.909 V through calibration, then 0.915 V in both normal-mode periods. Calibration, which ends
 after 6.7 periods, therefore runs its first trim races on a vbp that is still rising; each race
-compares a column with the reference on the same vbp, and the first four trim seeds
-(`--samples 4`, same day) end within 0.15 count after trim. The last samples hold a further 6.6 mV step at the change to normal mode, so
+compares a column with the reference on the same vbp, and in the whole sign-off run of the same
+day (`.ci/run`, 16 trim seeds at tt, schematic) every column ends within 0.161 count after trim.
+The last samples hold a further 6.6 mV step at the change to normal mode, so
 `bias_ready_us` (72 us) marks that step rather than the settling of the diode. The figure has no
 row; it is printed for the corner work.
