@@ -7,7 +7,7 @@ PYTHON ?= python3
 GENERATED := bench/ctrl_io.spice bench/race_stimulus.spice bench/column_stimulus.spice \
              bench/rank_stimulus.spice bench/trim_stimulus.spice
 
-.PHONY: all netlists test test-python test-generated signoff clean
+.PHONY: all netlists test test-python test-generated signoff crossings clean
 
 all: cosim netlists
 
@@ -41,6 +41,10 @@ test-generated:
 signoff: all
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; done; exit $$status
+
+# short benches at the corners' crossings, outside CI (doc/crossings.md)
+crossings: all
+	signoff sim mk/crossings.toml ramp bias latch column -j $$(nproc) --out build/crossings
 
 clean:
 	rm -rf build

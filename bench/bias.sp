@@ -2,7 +2,6 @@ treslide bias start-up with boost
 * ==============================================================================
 * bias.sp   vbp recovery after boost at power-up
 * ==============================================================================
-.options reltol=1e-4 abstol=1e-15 method=gear
 
 * ------------------------------------------------------------------------------
 * supply ramp and reference

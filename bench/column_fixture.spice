@@ -13,7 +13,6 @@
 .include ../ip/treslide_wires.spice
 .include ctrl_io.spice
 
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-17 method=gear
 
 * ------------------------------------------------------------------------------
 * blocks
@@ -76,6 +75,18 @@ XMU72 sum7 ibias vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 XMU73 sum7 ibias vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 XMU74 sum7 ibias vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 
+* The rest of each absent column's unit gates on vbp (five more cells, the
+* fifteen trim units), as one gate of the same area with its drain at vdda.
+* Without them vbp carries 40% of its load in the IP, and every summing line
+* that swings after its trip kicks it twice as far.
+XMG1  vdda ibias vdda vdda sg13_lv_pmos w=40u l=4u ng=1
+XMG2  vdda ibias vdda vdda sg13_lv_pmos w=40u l=4u ng=1
+XMG3  vdda ibias vdda vdda sg13_lv_pmos w=40u l=4u ng=1
+XMG4  vdda ibias vdda vdda sg13_lv_pmos w=40u l=4u ng=1
+XMG5  vdda ibias vdda vdda sg13_lv_pmos w=40u l=4u ng=1
+XMG6  vdda ibias vdda vdda sg13_lv_pmos w=40u l=4u ng=1
+XMG7  vdda ibias vdda vdda sg13_lv_pmos w=40u l=4u ng=1
+
 * ------------------------------------------------------------------------------
 * logic, the absent columns never fire
 * ------------------------------------------------------------------------------
@@ -94,15 +105,16 @@ XIO   vddd clk rst_n cal_start rank
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(vdda) v(pre) v(ramp) v(win0) v(winref) v(trim0) v(trim1) v(trim2) v(trim3)
+save v(vdda) v(pre) v(ramp) v(ibias) v(win0) v(winref) v(trim0) v(trim1) v(trim2) v(trim3)
+save v(valid) v(none) v(winner0) v(winner1) v(winner2)
 cd $ROOT
-tran 100n 126.5u
-meas tran r_vdd find v(vdda) at=100u
+tran 100n 106.5u
+meas tran r_vdd find v(vdda) at=70u
 let vh = r_vdd/2
 
 * low column against the high reference
-meas tran r_t_race_a when v(pre)=$&vh fall=1 td=106u
-let t_a = r_t_race_a + 6.9u
+meas tran r_t_race_a when v(pre)=$&vh fall=1 td=76u
+let t_a = r_t_race_a + 7.9u
 meas tran r_win0_a find v(win0) at=$&t_a
 meas tran r_winref_a find v(winref) at=$&t_a
 let r_t_early = r_t_race_a + 0.5u
@@ -116,9 +128,29 @@ meas tran r_trim1 find v(trim1) at=$&r_t_race_a
 meas tran r_trim2 find v(trim2) at=$&r_t_race_a
 meas tran r_trim3 find v(trim3) at=$&r_t_race_a
 
+* unit gate line over the race
+meas tran r_vbp_start find v(ibias) at=$&r_t_race_a
+meas tran r_vbp_max max v(ibias) from=$&r_t_race_a to=$&t_a
+meas tran r_vbp_min min v(ibias) from=$&r_t_race_a to=$&t_a
+
 * high column against the low reference
-meas tran r_t_race_b when v(pre)=$&vh fall=1 td=116u
-let t_b = r_t_race_b + 6.9u
+meas tran r_t_race_b when v(pre)=$&vh fall=1 td=86u
+let t_b = r_t_race_b + 7.9u
 meas tran r_win0_b find v(win0) at=$&t_b
 meas tran r_winref_b find v(winref) at=$&t_b
+
+* one active cell against none, half unit on
+meas tran r_t_race_c when v(pre)=$&vh fall=1 td=96u
+let t_c = r_t_race_c + 7.9u
+let t_c_out = r_t_race_c + 8.9u
+meas tran r_win0_c find v(win0) at=$&t_c
+meas tran r_winref_c find v(winref) at=$&t_c
+meas tran r_t_one when v(win0)=$&vh rise=1 td=$&r_t_race_c
+meas tran r_valid_c find v(valid) at=$&t_c_out
+meas tran r_none_c find v(none) at=$&t_c_out
+meas tran r_winner0_c find v(winner0) at=$&t_c_out
+meas tran r_winner1_c find v(winner1) at=$&t_c_out
+meas tran r_winner2_c find v(winner2) at=$&t_c_out
+shell sh bench/cpu_time.sh
+rusage all
 .endc

@@ -157,29 +157,40 @@ PATTERN = matrix({
 PATTERN_WINNER = 5
 
 
+# Periods start at 4.5 us + k 10 us, and calibration is done at 74.5 us.
+# Weights are written in the 2 us precharge of a period. The logic takes its
+# row inputs at a period start, so rows set at 72 us drive the first period
+# after calibration.
+
+
 def race():
     s = Stimulus("race_stimulus.spice   calibration, five-unit and pattern decisions")
     s.write(6e-6, ALL_ONES)
     s.cal_start.set(7.8e-6, 1)
     s.cal_start.set(9.2e-6, 0)
-    s.write(96e-6, matrix({**{c: range(ROWS) for c in range(8)}, 8: []}))
-    s.rows(100e-6, FIVE_ROWS)
-    s.rows(112e-6, PATTERN_ROWS)
+    s.write(74.6e-6, matrix({**{c: range(ROWS) for c in range(8)}, 8: []}))
+    s.rows(80e-6, FIVE_ROWS)
+    s.rows(92e-6, PATTERN_ROWS)
     # written in the precharge of the pattern period, rows already switched
-    s.write(116e-6, PATTERN)
+    s.write(94.6e-6, PATTERN)
     return s
 
 
 def ranking(title, low, high):
-    """Column 0 against the reference, low against high counts both ways."""
+    """Column 0 against the reference, low against high counts both ways,
+    then column 0 with one active cell against an empty reference with its
+    half unit on, as in normal use."""
     s = Stimulus(title)
     s.rank.set(1e-6, 1)
     s.write(6e-6, ALL_ONES)
     s.cal_start.set(7.8e-6, 1)
     s.cal_start.set(9.2e-6, 0)
-    s.write(96e-6, matrix({0: range(low), 8: range(high)}))
-    s.rows(100e-6, range(high))
-    s.write(116e-6, matrix({0: range(high), 8: range(low)}))
+    s.rows(72e-6, range(high))
+    s.write(74.6e-6, matrix({0: range(low), 8: range(high)}))
+    s.write(84.6e-6, matrix({0: range(high), 8: range(low)}))
+    s.rows(90e-6, [0])
+    s.rank.set(90e-6, 0)
+    s.write(94.6e-6, matrix({0: [0], 8: []}))
     return s
 
 
@@ -190,22 +201,22 @@ def trim():
     s.write(6e-6, ALL_ONES)
     s.cal_start.set(7.8e-6, 1)
     s.cal_start.set(9.2e-6, 0)
-    # The logic applies rows only once calibration is done (about 75 us at
-    # typical); the deck checks that it was done before the five-row race.
-    s.rows(80e-6, FIVE_ROWS)
-    s.rows(90e-6, range(6))
+    # The logic applies rows only once calibration is done (74.5 us); the
+    # deck checks that it was done before the five-row race.
+    s.rows(72e-6, FIVE_ROWS)
+    s.rows(82e-6, range(6))
     # Every row off and the reference's half unit on, as in normal use: no
     # trimmed empty column may win, and the logic must report none.
-    s.rows(100e-6, ())
-    s.rank.set(100e-6, 0)
+    s.rows(92e-6, ())
+    s.rank.set(92e-6, 0)
     return s
 
 
 def main():
     files = {
         "race_stimulus.spice": race(),
-        "column_stimulus.spice": ranking("column_stimulus.spice   counts 6 and 7, both ways", 6, 7),
-        "rank_stimulus.spice": ranking("rank_stimulus.spice   counts 9 and 10, both ways", 9, 10),
+        "column_stimulus.spice": ranking("column_stimulus.spice   counts 6 and 7 both ways, one against none", 6, 7),
+        "rank_stimulus.spice": ranking("rank_stimulus.spice   counts 9 and 10 both ways, one against none", 9, 10),
         "trim_stimulus.spice": trim(),
     }
     for name, stimulus in files.items():

@@ -6,11 +6,6 @@ treslide latch race: two columns 0.2 us apart on one inhibit
 .include ../ip/treslide_inhibit.spice
 .include sg13g2_stdcell.spice
 
-* The default chgtol (10 fC) exceeds the whole charge of a femtofarad node,
-* which leaves those nodes out of the step control. At the default the latch
-* was seen to flip in one 0.25 ns step at ff 70 C with its set path off.
-.options reltol=1e-4 abstol=1e-15 method=gear chgtol=1e-17
-
 * ------------------------------------------------------------------------------
 * supplies
 * ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 """Turn the raw crossings and levels that a bench deck prints into the
 figures that its rows judge.
 
-Usage: python3 bench/measure.py race|column|trim [LOG]
+Usage: python3 bench/measure.py race|column|trim|usage [LOG]
 LOG defaults to $SIGNOFF_DIR/run.log. A missing or unreadable input is an
 error (exit status 1), never a zero.
 """
@@ -17,8 +17,18 @@ import sys
 
 PERIOD = 10e-6
 COLUMNS = 8
-# ngspice adds "from= ... to= ..." behind an averaging measure
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+from=.*)?\s*$")
+# ngspice adds "from= ... to= ..." behind an averaging measure and "at= ..."
+# behind a maximum or minimum
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+(from|at)=.*)?\s*$")
+# CPU time from bench/cpu_time.sh and ngspice's rusage report, which every
+# deck prints at its end; rusage's analysis time is wall-clock time
+USAGE = {
+    "cpu_s": re.compile(r"^ngspice_cpu_s = (\S+)", re.M),
+    "analysis_s": re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M),
+    "timepoints": re.compile(r"^Transient timepoints = (\S+)", re.M),
+    "rejected_timepoints": re.compile(r"^Rejected timepoints = (\S+)", re.M),
+    "iterations": re.compile(r"^Transient iterations = (\S+)", re.M),
+}
 
 
 class MeasureError(Exception):
@@ -41,6 +51,20 @@ def parse_log(text):
             raise MeasureError(f"{name}: '{word}' is not finite")
         values[name] = number
     return values
+
+
+def usage(text):
+    """CPU time, analysis time, timepoints and iterations of the run."""
+    figures = {}
+    for name, pattern in USAGE.items():
+        found = pattern.findall(text)
+        if not found:
+            raise MeasureError(f"{name}: not in the run log")
+        try:
+            figures[name] = float(found[-1])
+        except ValueError:
+            raise MeasureError(f"{name}: '{found[-1]}' is not a number") from None
+    return figures
 
 
 def need(values, name):
@@ -89,6 +113,7 @@ def race(values):
         "logic_winner": winner,
         "cal_periods": (need(values, "r_t_cal_done") - need(values, "r_t_enable")) / PERIOD,
         "idd_avg_ua": -need(values, "r_idd_avg") * 1e6,
+        "vbp_rise_mv": (need(values, "r_vbp_race_max") - need(values, "r_vbp_race_start")) * 1e3,
     }
     if "r_t_win_expected" in values:
         figures["winner_delay_us"] = (values["r_t_win_expected"] - t_race) * 1e6
@@ -114,17 +139,26 @@ def race(values):
 
 
 def column(values):
-    """Column 0 low against the reference high (a), then the other way (b)."""
+    """Column 0 low against the reference high (a), then the other way (b),
+    then column 0 with one active cell against an empty reference (c)."""
     a_ok = not high(values, "r_win0_a") and high(values, "r_winref_a")
     b_ok = high(values, "r_win0_b") and not high(values, "r_winref_b")
+    winner = sum(high(values, f"r_winner{b}_c") << b for b in range(3))
+    one_ok = (high(values, "r_win0_c") and not high(values, "r_winref_c")
+              and high(values, "r_valid_c") and not high(values, "r_none_c") and winner == 0)
     figures = {
         "rank_ok": int(a_ok and b_ok),
         "low_column_ok": int(a_ok),
         "high_column_ok": int(b_ok),
+        "one_ok": int(one_ok),
         "trim_code0": code(values, 0),
         "slope_mv_us": (need(values, "r_ramp_early") - need(values, "r_ramp_late")) * 1e3
         / ((need(values, "r_t_late") - need(values, "r_t_early")) * 1e6),
+        "vbp_rise_mv": (need(values, "r_vbp_max") - need(values, "r_vbp_start")) * 1e3,
+        "vbp_fall_mv": (need(values, "r_vbp_start") - need(values, "r_vbp_min")) * 1e3,
     }
+    if "r_t_one" in values:
+        figures["one_delay_us"] = (values["r_t_one"] - need(values, "r_t_race_c")) * 1e6
     return figures
 
 
@@ -163,7 +197,7 @@ def trim(values):
     return figures
 
 
-BENCHES = {"race": race, "column": column, "trim": trim}
+BENCHES = {"race": race, "column": column, "trim": trim, "usage": lambda values: {}}
 
 
 def main(argv):
@@ -173,7 +207,9 @@ def main(argv):
     path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", ""), "run.log")
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
-            figures = BENCHES[argv[1]](parse_log(handle.read()))
+            text = handle.read()
+        figures = BENCHES[argv[1]](parse_log(text))
+        figures.update(usage(text))
     except (OSError, MeasureError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

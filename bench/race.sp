@@ -22,7 +22,7 @@ save v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(tri
 
 * the cosim library path is relative to the project root
 cd $ROOT
-tran 100n 126.5u
+tran 100n 106.5u
 
 * calibration and bias
 meas tran r_vdd find v(vdda) at=100u
@@ -49,17 +49,17 @@ meas tran r_t_pre8 when v(pre)=$&vh fall=8 td=$&r_t_boost_end
 meas tran r_vbp_pre8 find v(ibias) at=$&r_t_pre8
 
 * five units a column, one period
-meas tran r_t_five when v(pre)=$&vh rise=1 td=104u
+meas tran r_t_five when v(pre)=$&vh rise=1 td=84u
 let t_five_end = r_t_five + 10u
 meas tran r_idd_avg avg i(Vdda) from=$&r_t_five to=$&t_five_end
 
 * pattern decision, column 5 expected
 let r_expected = 5
 echo "r_expected = 5"
-meas tran r_t_race when v(pre)=$&vh fall=1 td=116u
-meas tran r_t_rst_fall when v(rst)=$&vh fall=1 td=116u
-let t_sample = r_t_race + 6.9u
-let t_out = r_t_race + 7.9u
+meas tran r_t_race when v(pre)=$&vh fall=1 td=96u
+meas tran r_t_rst_fall when v(rst)=$&vh fall=1 td=96u
+let t_sample = r_t_race + 7.9u
+let t_out = r_t_race + 8.9u
 meas tran r_sum0_at_rst find v(xip.sum0) at=$&r_t_rst_fall
 meas tran r_sum1_at_rst find v(xip.sum1) at=$&r_t_rst_fall
 meas tran r_sum2_at_rst find v(xip.sum2) at=$&r_t_rst_fall
@@ -69,6 +69,8 @@ meas tran r_sum5_at_rst find v(xip.sum5) at=$&r_t_rst_fall
 meas tran r_sum6_at_rst find v(xip.sum6) at=$&r_t_rst_fall
 meas tran r_sum7_at_rst find v(xip.sum7) at=$&r_t_rst_fall
 meas tran r_sumref_at_rst find v(xip.sumref) at=$&r_t_rst_fall
+meas tran r_vbp_race_start find v(ibias) at=$&r_t_race
+meas tran r_vbp_race_max max v(ibias) from=$&r_t_race to=$&t_sample
 meas tran r_trip0 when v(xip.xc0.xl.detect)=$&vh rise=1 td=$&r_t_race
 meas tran r_trip1 when v(xip.xc1.xl.detect)=$&vh rise=1 td=$&r_t_race
 meas tran r_trip2 when v(xip.xc2.xl.detect)=$&vh rise=1 td=$&r_t_race
@@ -125,5 +127,7 @@ meas tran r_trim28 find v(trim28) at=$&r_t_race
 meas tran r_trim29 find v(trim29) at=$&r_t_race
 meas tran r_trim30 find v(trim30) at=$&r_t_race
 meas tran r_trim31 find v(trim31) at=$&r_t_race
+shell sh bench/cpu_time.sh
+rusage all
 .endc
 .end

@@ -2,7 +2,6 @@ treslide ramp loaded by nine column sinks
 * ==============================================================================
 * ramp.sp   loaded ramp slope, start, settling and supply current
 * ==============================================================================
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-17 method=gear
 
 * ------------------------------------------------------------------------------
 * supplies and reference
@@ -85,6 +84,9 @@ echo "settle_mv = $&settle"
 meas tran ramp_supply avg i(vdd_ramp) from=20u to=30u
 let idd = -ramp_supply * 1e9
 echo "idd_ramp_na = $&idd"
+cd $ROOT
+shell sh bench/cpu_time.sh
+rusage all
 .endc
 
 .end

@@ -16,7 +16,7 @@ set num_threads=1
 save v(vdda) v(pre) v(valid) v(none) v(cal_done) v(xip.xc0.xl.detect) v(xip.xc1.xl.detect) v(xip.xc2.xl.detect) v(xip.xc3.xl.detect) v(xip.xc4.xl.detect) v(xip.xc5.xl.detect) v(xip.xc6.xl.detect) v(xip.xc7.xl.detect) v(xip.xref.xl.detect)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
 cd $ROOT
-tran 100n 117u
+tran 100n 106.5u
 meas tran r_vdd find v(vdda) at=100u
 let vh = r_vdd/2
 
@@ -34,7 +34,7 @@ meas tran r_beforeref when v(xip.xref.xl.detect)=$&vh rise=1 td=$&r_t_before
 
 * five rows after calibration, which must be done before this race
 meas tran r_t_cal_done when v(cal_done)=$&vh rise=1
-meas tran r_t_after when v(pre)=$&vh fall=1 td=86u
+meas tran r_t_after when v(pre)=$&vh fall=1 td=76u
 meas tran r_after0 when v(xip.xc0.xl.detect)=$&vh rise=1 td=$&r_t_after
 meas tran r_after1 when v(xip.xc1.xl.detect)=$&vh rise=1 td=$&r_t_after
 meas tran r_after2 when v(xip.xc2.xl.detect)=$&vh rise=1 td=$&r_t_after
@@ -46,7 +46,7 @@ meas tran r_after7 when v(xip.xc7.xl.detect)=$&vh rise=1 td=$&r_t_after
 meas tran r_afterref when v(xip.xref.xl.detect)=$&vh rise=1 td=$&r_t_after
 
 * six rows after calibration
-meas tran r_t_six when v(pre)=$&vh fall=1 td=96u
+meas tran r_t_six when v(pre)=$&vh fall=1 td=86u
 meas tran r_six0 when v(xip.xc0.xl.detect)=$&vh rise=1 td=$&r_t_six
 meas tran r_six1 when v(xip.xc1.xl.detect)=$&vh rise=1 td=$&r_t_six
 meas tran r_six2 when v(xip.xc2.xl.detect)=$&vh rise=1 td=$&r_t_six
@@ -59,8 +59,8 @@ meas tran r_sixref when v(xip.xref.xl.detect)=$&vh rise=1 td=$&r_t_six
 
 * empty race: every row off, half unit on; no column may win, and the logic
 * must report none. Trips are counted from the race start to the end of the run.
-meas tran r_t_empty when v(pre)=$&vh fall=1 td=106u
-let t_out = r_t_empty + 7.9u
+meas tran r_t_empty when v(pre)=$&vh fall=1 td=96u
+let t_out = r_t_empty + 8.9u
 meas tran r_empty_valid find v(valid) at=$&t_out
 meas tran r_empty_none find v(none) at=$&t_out
 meas tran r_emptyref when v(xip.xref.xl.detect)=$&vh rise=1 td=$&r_t_empty
@@ -105,5 +105,7 @@ meas tran r_trim28 find v(trim28) at=$&r_t_after
 meas tran r_trim29 find v(trim29) at=$&r_t_after
 meas tran r_trim30 find v(trim30) at=$&r_t_after
 meas tran r_trim31 find v(trim31) at=$&r_t_after
+shell sh bench/cpu_time.sh
+rusage all
 .endc
 .end

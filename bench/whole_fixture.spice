@@ -5,7 +5,6 @@
 .include ../ip/treslide.spice
 .include ctrl_io.spice
 
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-17 method=gear
 
 * ------------------------------------------------------------------------------
 * IP and logic

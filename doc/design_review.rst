@@ -5,8 +5,11 @@ treslide design review results
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. The table below keeps each fault that they could show, its
 severity, the fix that is now in the design, and the test or run that covers it. Rows S1 and S2
-come from a second reading of the plan and the specification. Where a test is not built yet, the
-row says so and the item stands in ``signoff/pending``.
+come from a second reading of the plan and the specification. Rows C1 to C5 come from a review of
+the first cut, which ran the race bench at tt and ss, the column bench at tt with its waveforms and
+six patterns of its own at the five corners. Row P1 comes from a review of the plan for the
+remaining work. Where a test is not built yet, the row says so and the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +114,51 @@ row says so and the item stands in ``signoff/pending``.
        column bench on the extracted netlist, failing without it.
      - Not built yet: ``column_rank_6_7`` is met on the schematic only, and the pending rows
        ``column_layout`` and ``column_analog`` stand until the column is drawn.
+   * - C1
+     - The sign-off took 82 to 87 minutes of CI's 120. The 16 trim seeds and the 5 race corners
+       take three rounds of the eight cores, and a race run at tt spent 1,305 CPU-s, 86% of it
+       evaluating devices.
+     - high
+     - Every lever measured alone (doc/failures/cpu_budget.md). Kit inverters drive and load the
+       logic's pins in place of kit buffers, the benches no longer idle after calibration, and the
+       trim bench runs first. @@OPTION@@ trtol stays at 1 and the logic keeps its analog clock,
+       because every looser run let d_cosim run ahead of a rejected analog step and stop.
+     - @@C1RUN@@
+   * - C2
+     - In the column bench at tt vbp rises 11 mV in a race (a quarter of the unit current) and
+       returns by the next race, so every crossing moves with the pattern.
+     - medium
+     - Cause: each active unit source couples its drain swing into vbp once its summing line
+       charges to vdda after the trip. The column fixture carried 40% of the IP's gate load on
+       vbp and doubled the kick, and now carries the absent columns' gate area. The IP keeps its
+       excursion, which is common to every column (doc/failures/vbp_kick.md).
+     - @@C2RUN@@
+   * - C3
+     - After calibration the threshold error has the same sign, about +0.1 count, in almost every
+       column of the 16 seeds.
+     - low
+     - None. The SAR keeps the highest code at which a column still loses to the reference, so
+       every column ends 0 to 1 LSB weaker than the reference. Centring it would take a
+       1/16-unit source in the reference during calibration (doc/failures/trim_offset.md).
+     - @@C3RUN@@
+   * - C4
+     - No bench ran one active cell against an empty array. At fs 1.32 V 70 C a column at count
+       one did not trip within the 7 us race and read as none.
+     - high
+     - Precharge of two clock cycles and a race of eight, in the same 10 us period
+       (doc/failures/count_one_late.md).
+     - @@C4RUN@@
+   * - C5
+     - Six patterns of the review's own ran right at the five corners. winner[2:0] keeps its last
+       value while valid is low, and the exact tie reads valid low with none low.
+     - low
+     - No repair. The datasheet must say that winner is read only with valid.
+     - Not built yet: the datasheet (pending ``datasheet``). The count-one case is C4.
+   * - P1
+     - A 60-minute sign-off is out of reach with the measured levers alone: one looser option and
+       a digital clock bring a trim seed to about 1,170 s and three rounds of the cores to 59
+       minutes, before the drawn column and the faults.
+     - high
+     - The untried levers were measured too (row C1), with two gates: a trim seed at 1,000 CPU-s
+       or less at tt, and the whole ``.ci/run`` at 60 minutes of wall time or less.
+     - @@P1RUN@@

@@ -53,7 +53,7 @@ module treslide_ctrl (
       precharge <= 1'b1;
     end else begin
       phase     <= period_end ? 4'd0 : phase + 4'd1;
-      precharge <= period_end || (phase < 4'd2);
+      precharge <= period_end || (phase < 4'd1);
     end
   end
 

@@ -44,6 +44,7 @@ def test_race_known_answer():
     assert figures["winner_delay_us"] == pytest.approx(1.3)
     assert figures["lead_us"] == pytest.approx(0.46)
     assert figures["sum_at_rst_max_mv"] == pytest.approx(9.0)
+    assert figures["vbp_rise_mv"] == pytest.approx(4.5)
     assert [figures[f"trim_code{c}"] for c in range(8)] == [8, 7, 9, 0, 15, 8, 10, 6]
 
 
@@ -95,6 +96,10 @@ def test_race_missing_input_fails():
 
 def test_average_with_interval_is_read():
     assert measure.parse_log("r_idd_avg = -6.5e-07 from= 1.0e-04 to= 1.1e-04\n") == {"r_idd_avg": -6.5e-07}
+
+
+def test_maximum_with_time_is_read():
+    assert measure.parse_log("r_vbp_max = 9.19e-01 at= 9.17e-05\n") == {"r_vbp_max": 0.919}
 
 
 def test_garbled_number_fails():
@@ -184,7 +189,11 @@ def test_trim_swapped_spacing_fails():
 def column_values(win0_a, winref_a, win0_b, winref_b):
     values = {"r_vdd": 1.2, "r_win0_a": win0_a, "r_winref_a": winref_a, "r_win0_b": win0_b,
               "r_winref_b": winref_b, "r_ramp_early": 0.30, "r_ramp_late": 0.23,
-              "r_t_early": 100.5e-6, "r_t_late": 104e-6}
+              "r_t_early": 100.5e-6, "r_t_late": 104e-6,
+              "r_vbp_start": 0.9089, "r_vbp_max": 0.9197, "r_vbp_min": 0.9071,
+              "r_t_race_c": 107.5e-6, "r_t_one": 112.3e-6, "r_win0_c": 1.2, "r_winref_c": 0.0,
+              "r_valid_c": 1.2, "r_none_c": 0.0, "r_winner0_c": 0.0, "r_winner1_c": 0.0,
+              "r_winner2_c": 0.0}
     for k in range(4):
         values[f"r_trim{k}"] = 1.2 if k == 0 else 0.0
     return values
@@ -195,12 +204,57 @@ def test_column_known_answer():
     assert figures["rank_ok"] == 1
     assert figures["trim_code0"] == 8
     assert figures["slope_mv_us"] == pytest.approx(20.0)
+    assert figures["one_ok"] == 1
+    assert figures["one_delay_us"] == pytest.approx(4.8)
+    assert figures["vbp_rise_mv"] == pytest.approx(10.8)
+    assert figures["vbp_fall_mv"] == pytest.approx(1.8)
+
+
+def test_column_one_against_none_fails_on_any_wrong_output():
+    for name, level in [("r_win0_c", 0.0), ("r_winref_c", 1.2), ("r_valid_c", 0.0),
+                        ("r_none_c", 1.2), ("r_winner0_c", 1.2), ("r_winner2_c", 1.2)]:
+        values = column_values(0.0, 1.2, 1.2, 0.0)
+        values[name] = level
+        assert measure.column(values)["one_ok"] == 0, name
+
+
+def test_column_one_never_tripped_has_no_delay():
+    values = column_values(0.0, 1.2, 1.2, 0.0)
+    del values["r_t_one"]
+    values["r_win0_c"] = 0.0
+    figures = measure.column(values)
+    assert figures["one_ok"] == 0
+    assert "one_delay_us" not in figures
+
+
+def test_column_missing_bias_sample_fails():
+    values = column_values(0.0, 1.2, 1.2, 0.0)
+    del values["r_vbp_max"]
+    with pytest.raises(measure.MeasureError):
+        measure.column(values)
 
 
 def test_column_each_way_and_both_latched_fail():
     assert measure.column(column_values(1.2, 0.0, 1.2, 0.0))["rank_ok"] == 0
     assert measure.column(column_values(0.0, 1.2, 0.0, 1.2))["rank_ok"] == 0
     assert measure.column(column_values(1.2, 1.2, 1.2, 0.0))["rank_ok"] == 0
+
+
+# rusage
+def test_usage_known_answer():
+    figures = measure.usage(RACE_LOG.read_text())
+    assert figures == {"cpu_s": 698.42, "analysis_s": 705.3, "timepoints": 20412,
+                       "rejected_timepoints": 4102, "iterations": 61234}
+
+
+def test_usage_missing_or_garbled_fails():
+    text = RACE_LOG.read_text()
+    with pytest.raises(measure.MeasureError):
+        measure.usage(text.replace("Rejected timepoints", "Rejected points"))
+    with pytest.raises(measure.MeasureError):
+        measure.usage(text.replace("= 705.3", "= 70x5.3"))
+    with pytest.raises(measure.MeasureError):
+        measure.usage(text.replace("ngspice_cpu_s", "cpu"))
 
 
 # command line
@@ -216,3 +270,10 @@ def test_command_prints_figures():
                              str(RACE_LOG)], capture_output=True, text=True)
     assert result.returncode == 0
     assert "winner_ok = 1" in result.stdout.splitlines()
+
+
+def test_cpu_time_without_ngspice_prints_nothing():
+    result = subprocess.run(["sh", str(HERE.parent / "bench" / "cpu_time.sh")], capture_output=True,
+                            text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""

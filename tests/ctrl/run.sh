@@ -71,7 +71,7 @@ if [ -f build/cosim/treslide_cosim.so ]; then
     fi
   done <<'TABLE'
 pre_period      10e-6    20e-9
-pre_high        3e-6     20e-9
+pre_high        2e-6     20e-9
 cal_rise        22.5e-6  50e-9
 boost_high      1e-6     20e-9
 cal_done_rise   82.5e-6  50e-9

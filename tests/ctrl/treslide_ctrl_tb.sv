@@ -123,7 +123,7 @@ module treslide_ctrl_tb;
       if ({xb, cal, half, trim, cal_done, cal_fail, winner, valid, none} != slow_previous
           && expected_phase != 0)
         off_phase_change = 1'b1;
-      if (pre !== (expected_phase < 3) || rst !== pre)
+      if (pre !== (expected_phase < 2) || rst !== pre)
         pre_error = 1'b1;
       if (boost)
         boost_cycles++;

@@ -123,13 +123,26 @@ signoff/pending, the list of what is not met or not built yet.
 While designing, one bench at one corner is run with
 `signoff sim signoff/treslide.toml BENCH --corner tt_1p20V_27C`.
 
+`make crossings` runs the short benches of every block (ramp, bias, latch and column) at the
+crossings of the specification's ranges that the five sign-off corners leave out, from
+mk/crossings.toml. It is not part of CI; its last results are in doc/crossings.md.
+
 ## 4 Notes on the tools
 
 - ngspice's d_cosim shim for Verilator tests output bits with an int-wide shift, which loses
   output bits 31 and up (the logic has 54). mk/logic.mk builds the library from a copy of the shim
   with the shift widened, in a scratch folder outside the project (doc/failures/cosim_output_bits.md).
-- Every deck sets num_threads=1, reltol=1e-4, abstol=1e-15, chgtol=1e-17 and method=gear
-  (doc/failures/latch_bench_chgtol.md gives the reason for chgtol).
+- The simulator options are set once, in the `[spice]` table of signoff/treslide.toml, and every
+  deck sets num_threads=1. chgtol=1e-17 is needed by the latches
+  (doc/failures/latch_bench_chgtol.md).
+- Wherever an XSPICE device is present, ngspice cuts trtol to 1 for the whole circuit. `set
+  xtrtol=7` restores the default and saves a third of the CPU time, but the logic in d_cosim then
+  runs ahead of rejected analog steps ("XSPICE time is behind vtime") and the runs stop with
+  "Timestep too small" at some corners, so trtol stays at 1. A digital clock source for the logic
+  gave the same warning, so the clock stays an analog source read through an adc_bridge
+  (doc/failures/cpu_budget.md).
+- The logic's pins are driven and loaded by kit inverters (sg13g2_inv_1) behind inverting bridges.
+  They have half the transistors of kit buffers and give the analog pins the same output stage.
 
 ## 5 Not built yet
 

@@ -3,40 +3,53 @@
 ## 1 What failed
 
 The plan budgets 8 CPU-minutes for a race run, 4 for a trim seed, 3 for the column and rank runs,
-and 200 CPU-minutes for the whole sign-off. On the schematic, one ngspice thread each, the runs of
-2026-12-24 took:
-
-| Run | Simulated | CPU time | Budget |
-|---|---|---|---|
-| race, tt (`signoff sim ... race --corner tt_1p20V_27C`) | 126.5 us | 25.8 min | 8 min |
-| race, ss 1.08 V 0 C (`signoff sim ... race --corner ss_1p08V_0C`) | 126.5 us | 24.8 min | 8 min |
-| trim, tt, four seeds (`signoff sim ... trim --corner tt_1p20V_27C --samples 4`) | 117 us | 30.9 min a seed | 4 min |
-| column, tt (`signoff sim ... column --corner tt_1p20V_27C`) | 126.5 us | 6.9 min | 3 min |
-| whole sign-off in `.ci/run` on a clean clone, eight cores | all benches | 608 min (1 h 22 min wall) | 200 min (30 min wall) |
-
-In that whole run each ngspice run took, in wall time with eight runs on eight cores: race 1,334 to
-1,532 s (ss 1,532 s), a trim seed 1,606 to 1,845 s, column and rank 362 to 387 s.
-
-With the default limit of 30 minutes a run, the first race and trim runs at tt were stopped by
-signoff while eight other runs shared the cores.
+and 200 CPU-minutes for the whole sign-off. The first cut took 25 CPU-minutes a race run and 27 to
+31 a trim seed, and the whole sign-off took 608 CPU-minutes (1 h 22 min of wall time on eight
+cores). The corners work gates a trim seed at 1,000 CPU-s at tt and the whole `.ci/run` at 60
+minutes of wall time.
 
 ## 2 Cause
 
-The whole circuit holds about 1,500 PSP transistors (nine columns of ten cells, the trim DACs, the
-latches and the 79 kit buffers between the logic and the analog pins), and every step is held to
-chgtol=1e-17, which the latches need (latch_bench_chgtol.md). A run spends about 11.5 ms on one
-Newton iteration. The race bench simulates power-up, calibration (6.7 periods) and two decisions;
-the trim bench calibration and four races.
+The whole circuit holds about 1,500 PSP transistors, and ngspice spends 86% of a run evaluating
+them, so the cost is devices times Newton iterations. The timepoints are set by the detector and
+latch events of every race, by the clock edges, and by two settings. Every deck holds
+chgtol=1e-17, which the latches need (latch_bench_chgtol.md). Where an XSPICE device is present
+ngspice also cuts trtol from 7 to 1 for the whole circuit, which the latch bench alone (no XSPICE
+device) does not see.
 
-## 3 What was done
+## 3 Levers measured
 
-- The maximum step of the race, trim and column benches went from 10 ns to 100 ns: the column
-  figures stayed the same and the CPU time fell 8%.
-- chgtol=1e-16 gave the same latch and column figures and 12% less CPU time, but was not adopted
-  without a whole run at every corner; 1e-15 is wrong at ss (latch_bench_chgtol.md).
-- The trim bench starts its five-row race ten periods earlier, right after calibration (it checks
-  that calibration was done first), which shortens it from 137 to 117 us.
-- The race and trim benches have minutes = 60, the column and rank benches 30.
+Each lever was run alone on the column bench at tt (schematic, 2026-12-24, `signoff sim
+signoff/treslide.toml column --corner tt_1p20V_27C` on a scratch copy, ten runs sharing eight
+cores, CPU time from ngspice's `rusage`). Every figure of the bench stayed the same.
 
-The budgets are still missed by a factor of 2 to 8. Not tried yet: a digital clock source for the
-logic (a probe of the first cut saved 12%). The whole sign-off's wall and CPU time stand in README.md.
+| Lever | CPU-s | Timepoints | Rejected | Against present |
+|---|---|---|---|---|
+| present settings | 620 | 41,205 | 8,131 | 1.00 |
+| digital clock (d_osc) for the logic, no analog clock edges | 600 | 38,391 | 8,166 | 0.97 |
+| kit inverters in place of kit buffers at the logic's pins | 503 | 38,606 | 6,906 | 0.81 |
+| reltol 3e-4 | 502 | 30,956 | 6,587 | 0.81 |
+| trtol kept at 7 (`set xtrtol=7`) | 420 | 24,734 | 5,265 | 0.68 |
+
+The bench schedules were cut too. The race bench no longer idles from the end of calibration
+(74.5 us) to 96 us, and runs 106.5 us instead of 126.5 us. The trim and column benches start
+their decisions in the first period after calibration. The trim bench runs 106.5 us instead of
+117 us, and the column bench runs 106.5 us instead of 126.5 us with one more decision.
+
+## 4 Attempts with looser settings
+
+Each attempt ran the race bench at the five corners and compared every detector trip of the
+pattern race, from the race start, with a run of the present settings. The gate is 1% of a count
+spacing, about 3.8 ns.
+
+1. reltol 3e-4, trtol 7, kit inverters and the digital clock: "Timestep too small" at sf
+   (71.0 us) and fs (71.4 us).
+2. trtol 7, kit inverters and the digital clock: tt, ff, sf and fs took 804 to 860 CPU-s against
+   1,839 to 2,094 s (two runs per core), but every trip came 8 to 18 ns later than with the
+   present settings, 2 to 5% of a count spacing. ss stopped with "Timestep too small" at 51.0 us.
+   With the 8 us race ss stopped at 60.2 us, with 1 pF on the bias source at 13.7 us, and the
+   column bench with trtol 3 at tt at 14.5 us, just after a clock edge. These runs print the
+   d_cosim warning "XSPICE time is behind vtime", which no run at trtol 1 printed. The logic then
+   has run ahead of a rejected analog step and can not step back, so trtol stays at 1.
+3. The digital clock printed the same warning at the present settings, so the logic keeps its
+   analog clock through an adc_bridge.
