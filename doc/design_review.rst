@@ -120,9 +120,9 @@ remaining work. Where a test is not built yet, the row says so and the item stan
        evaluating devices.
      - high
      - Every lever measured alone (doc/failures/cpu_budget.md). Kit inverters drive and load the
-       logic's pins in place of kit buffers, the benches no longer idle after calibration, and the
-       trim bench runs first. @@OPTION@@ trtol stays at 1 and the logic keeps its analog clock,
-       because every looser run let d_cosim run ahead of a rejected analog step and stop.
+       logic's pins in place of kit buffers, and the benches no longer idle after calibration. The
+       tolerances, trtol and the analog clock stay as they were, because every looser setting
+       stopped with "Timestep too small" at a clock edge in some corner or seed.
      - @@C1RUN@@
    * - C2
      - In the column bench at tt vbp rises 11 mV in a race (a quarter of the unit current) and

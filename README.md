@@ -12,6 +12,11 @@ overcomes its sink first, its detector trips and its latch sets, and a wired-OR 
 other latch. A 4-bit trim DAC in each column is set at start-up by successive approximation against
 a reference column held at mid-code.
 
+A ramp period is ten cycles of the logic's 1 MHz clock: 2 us of precharge, in which the ramp
+returns to the replica level and the summing lines and latches reset, and an 8 us race. The logic
+reads the latches at the end of the race. A column with a single active cell against an empty
+array, the slowest decision, trips 5.7 to 6.5 us into the race at the five corners (section 2).
+
 ## 1 Block diagram
 
 The blocks and their main nets are shown below. Each block is one hand-written SPICE file in ip/.

@@ -51,5 +51,25 @@ spacing, about 3.8 ns.
    column bench with trtol 3 at tt at 14.5 us, just after a clock edge. These runs print the
    d_cosim warning "XSPICE time is behind vtime", which no run at trtol 1 printed. The logic then
    has run ahead of a rejected analog step and can not step back, so trtol stays at 1.
-3. The digital clock printed the same warning at the present settings, so the logic keeps its
-   analog clock through an adc_bridge.
+3. reltol 3e-4 alone, with the kit inverters and the analog clock: the race bench at the five
+   corners moved no trip by more than 2.4 ns from the present settings (ff; 1% of a count spacing
+   is about 5 ns there) with 27% fewer timepoints, and the latch bench at ss moved its detector by
+   1 ns and still blocked the later column. abstol=1e-14 with chgtol=1e-16 stopped at tt at
+   26.5 us. The whole sign-off with reltol 3e-4 (`.ci/run` at 4abda94) then stopped in 2 of the
+   16 trim seeds, at 24.5 us and 66.5 us, both clock edges. The tolerances stay as they were.
+
+The digital clock printed the d_cosim warning at the present settings as well, so the logic keeps
+its analog clock through an adc_bridge.
+
+## 5 What stays, and the gates
+
+Kept: kit inverters at the logic's pins, the shorter bench schedules, and the present tolerances
+(reltol=1e-4, abstol=1e-15, chgtol=1e-17, trtol 1). The whole sign-off of @@RUN@@ gave:
+
+@@CPUGATES@@
+
+Both gates are missed after the three attempts above. Every tolerance lever loosens the step
+control at the logic's clock edges, where d_cosim can not step back, and the runs then stop in some
+corner or seed. Not tried: starting the trim bench's calibration 5 us earlier (written, not run),
+and presetting the trim bench's weights by initial conditions, which would drop the all-ones write
+that the specification gives the bench.

@@ -33,8 +33,12 @@ on vbp (3.3 pF), against about 300 (7.5 pF) in the IP, so it doubled the kick th
 
 The column fixture now adds the missing gate area of each absent column (five cells and the
 fifteen trim units, W = 40 um, L = 4 um, drain at vdda), so vbp carries its load in the IP. The
-column bench prints `vbp_rise_mv` and `vbp_fall_mv` over the first race at every corner, and the
+column bench prints `vbp_rise_mv` and `vbp_fall_mv` over its first race at every corner, and the
 race bench prints `vbp_rise_mv` over its pattern race for the whole IP (README.md, section 2).
+With the load in place the column bench rises 5.9 to 7.0 mV over the corners, and the IP's pattern
+race 0.7 to 1.4 mV. The column bench stays the harder case, because its seven stand-in lines carry
+35 units that cross and swing together within about 1.5 us, where the pattern's columns spread
+their trips over 3 us.
 
 The IP keeps its excursion. A cascode on every unit source, a clamp on every summing line after
 its trip or a larger decoupling capacitance on vbp would each cost area, supply current or bias
