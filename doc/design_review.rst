@@ -119,11 +119,13 @@ remaining work. Where a test is not built yet, the row says so and the item stan
        take three rounds of the eight cores, and a race run at tt spent 1,305 CPU-s, 86% of it
        evaluating devices.
      - high
-     - Every lever measured alone (doc/failures/cpu_budget.md). Kit inverters drive and load the
-       logic's pins in place of kit buffers, and the benches no longer idle after calibration. The
-       tolerances, trtol and the analog clock stay as they were, because every looser setting
-       stopped with "Timestep too small" at a clock edge in some corner or seed.
-     - @@C1RUN@@
+     - Every lever measured alone (doc/failures/cpu_budget.md). The benches no longer idle after
+       calibration, and reltol is 3e-4, which moved no trip by more than 2.4 ns at the five
+       corners. trtol, the other tolerances, the analog clock and the kit buffers at the logic's
+       pins stay as they were, because every other lever stopped with "Timestep too small" at a
+       clock edge in some corner or seed.
+     - README.md CPU table. Both gates are missed: a trim seed takes more than 1,000 CPU-s at tt,
+       and the whole run more than 60 minutes (doc/failures/cpu_budget.md). Still open.
    * - C2
      - In the column bench at tt vbp rises 11 mV in a race (a quarter of the unit current) and
        returns by the next race, so every crossing moves with the pattern.
@@ -132,7 +134,8 @@ remaining work. Where a test is not built yet, the row says so and the item stan
        charges to vdda after the trip. The column fixture carried 40% of the IP's gate load on
        vbp and doubled the kick, and now carries the absent columns' gate area. The IP keeps its
        excursion, which is common to every column (doc/failures/vbp_kick.md).
-     - @@C2RUN@@
+     - column bench ``vbp_rise_mv`` at every corner, 5.9 to 7.0 mV in the sign-off run of
+       c30fbd4; race bench ``vbp_rise_mv`` for the whole IP, 0.7 to 1.4 mV in the same run.
    * - C3
      - After calibration the threshold error has the same sign, about +0.1 count, in almost every
        column of the 16 seeds.
@@ -140,14 +143,17 @@ remaining work. Where a test is not built yet, the row says so and the item stan
      - None. The SAR keeps the highest code at which a column still loses to the reference, so
        every column ends 0 to 1 LSB weaker than the reference. Centring it would take a
        1/16-unit source in the reference during calibration (doc/failures/trim_offset.md).
-     - @@C3RUN@@
+     - trim bench prints every column's error after trim. In the 13 completed seeds of the
+       sign-off run of 4abda94 the mean was +0.064 count and 102 of 104 columns were positive.
    * - C4
      - No bench ran one active cell against an empty array. At fs 1.32 V 70 C a column at count
        one did not trip within the 7 us race and read as none.
      - high
      - Precharge of two clock cycles and a race of eight, in the same 10 us period
        (doc/failures/count_one_late.md).
-     - @@C4RUN@@
+     - column bench, last race, project row ``one_against_none``: met at the five corners in the
+       sign-off run of c30fbd4, column 0 tripping 5.65 to 6.54 us into the 8 us race.
+       ``make crossings`` at nine crossings, latest 6.95 us (doc/crossings.md).
    * - C5
      - Six patterns of the review's own ran right at the five corners. winner[2:0] keeps its last
        value while valid is low, and the exact tie reads valid low with none low.
@@ -161,4 +167,5 @@ remaining work. Where a test is not built yet, the row says so and the item stan
      - high
      - The untried levers were measured too (row C1), with two gates: a trim seed at 1,000 CPU-s
        or less at tt, and the whole ``.ci/run`` at 60 minutes of wall time or less.
-     - @@P1RUN@@
+     - README.md CPU table and doc/failures/cpu_budget.md. Neither gate is met; four looser
+       settings stopped in some corner or seed. Still open.

@@ -40,70 +40,84 @@ The blocks and their main nets are shown below. Each block is one hand-written S
 
 ## 2 Results
 
-All figures below come from one run: `.ci/run` on a clean clone of main on 2026-12-24, which ran
-`signoff run signoff/treslide.toml` (verdict SIGNOFF OPEN, everything that failed is in
-signoff/pending). Every figure is from the schematic netlist: nothing is drawn or extracted yet,
-and the Python model is not built yet. Corners are those of signoff/treslide.limits.toml: tt 1.20 V
-27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C; trim runs 16 fixed mismatch
-seeds at tt.
+The figures below come from two runs of 2026-12-24, both on the schematic netlist; nothing is
+drawn or extracted yet, and the Python model is not built yet. The race, column and rank figures
+come from `.ci/run` on a clean clone of commit c30fbd4, which runs `signoff run
+signoff/treslide.toml` with reltol=1e-4. That run was stopped once those benches had finished,
+because its trim seeds put the whole run near CI's 120-minute limit. The committed configuration
+has reltol=3e-4 instead, which moved no detector trip by more than 2.4 ns at the five corners
+(doc/failures/cpu_budget.md), and the trim figures come from `signoff sim signoff/treslide.toml
+trim --corner tt_1p20V_27C --samples 8` with it, seeds 1 to 8 of the 16. No whole `.ci/run` of the
+committed configuration was completed in this session; its verdict is the one that CI gives.
+Corners are those of signoff/treslide.limits.toml: tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C,
+sf 1.08 V 0 C, fs 1.32 V 70 C.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | winner_typical: single correct winner, two-count margin, after calibration, typical | at least 1 | 1 | tt | met, schematic |
 | winner: the same at every corner | at least 1 | 1 | all five corners | met, schematic |
 | calibration_periods: calibration done, ramp periods from enable | at most 40 | 6.67 periods | all five corners | met, schematic |
-| winner_delay_slow: winner output after the race starts | at most 10 us | 2.85 us | ss | met, schematic |
-| supply_current: average supply current, five active units a column | at most 2 uA | 0.956 uA | tt | met, schematic |
-| supply_current_1ua (stretch) | at most 1 uA | 0.956 uA | tt | met, schematic |
+| winner_delay_slow: winner output after the race starts | at most 10 us | 2.80 us | ss | met, schematic |
+| supply_current: average supply current, five active units a column | at most 2 uA | 0.908 uA | tt | met, schematic |
+| supply_current_1ua (stretch) | at most 1 uA | 0.908 uA | tt | met, schematic |
 | column_rank_6_7: counts 6 and 7 ranked both ways after calibration | at least 1 | 1 | all five corners | met on the schematic column only; the drawn column is pending |
 | rank_9_10_slow (stretch): counts 9 and 10 ranked both ways | at least 1 | 1 | ss | met, schematic |
-| trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.161 count | tt, seed 13 of 16 | met, schematic |
-| trim_error_before (printed, no limit) | none | 0.369 count (greatest of 16 seeds) | tt | printed, schematic |
+@@TRIMROWS@@
 | model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations, logic_area | as locked | not measured | | not built yet, in signoff/pending |
-| ramp_slope (project row): ramp slope, node loaded by nine sinks | 19 to 21 mV/us | 19.76 mV/us | tt | met, schematic |
-| empty_pattern (project row): no active cell after calibration, logic reports none | at least 1 | 1 in all 16 seeds | tt | met, schematic |
+| ramp_slope (project row): ramp slope, node loaded by nine sinks | 19 to 21 mV/us | 19.75 mV/us (ramp bench alone, `signoff sim ... ramp`, committed configuration) | tt | met, schematic |
+| one_against_none (project row): one active cell after calibration beats an empty array | at least 1 | 1 | all five corners | met, schematic |
 
 Figures that the benches print besides the rows, from the same run (schematic):
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| race: supply current, uA | 0.956 | 0.931 | 1.150 | 0.942 | 0.988 |
-| race: winner delay after the race starts, us | 2.86 | 2.85 | 2.71 | 2.79 | 3.00 |
+| race: supply current, uA | 0.908 | 0.881 | 1.093 | 0.891 | 0.946 |
+| race: winner delay after the race starts, us | 2.80 | 2.80 | 2.65 | 2.74 | 2.94 |
 | race: winner's lead over the runner-up's trip, us | 0.93 | 0.89 | 0.91 | 0.86 | 1.04 |
-| race: highest summing line at the fall of rst, mV | 0.22 | 0.26 | -3.57 | -2.84 | 0.10 |
+| race: highest summing line at the fall of rst, mV | -2.39 | -0.73 | -0.62 | -0.72 | -3.48 |
 | race: trim codes of the eight columns | all 7 | all 7 | all 9 | all 7 | all 7 |
-| race: bias_ready_us (marks the mode-change step, doc/failures/bias_ready.md) | 72.0 | 72.0 | 72.0 | 72.0 | 72.0 |
-| column: ramp slope with the column's loads, mV/us | 21.05 | 20.74 | 21.50 | 21.61 | 20.07 |
+| race: vbp rise over the pattern race, mV | 1.00 | 0.78 | 0.76 | 1.36 | 0.69 |
+| column: one active cell trips after the race start (8 us race), us | 6.17 | 6.20 | 5.65 | 5.97 | 6.54 |
+| column: vbp rise over the first race, mV | 6.51 | 5.91 | 6.96 | 6.00 | 7.00 |
+| column: ramp slope with the column's loads, mV/us | 21.00 | 20.69 | 21.43 | 21.43 | 20.31 |
+| column: trim code of column 0 | 7 | 7 | 9 | 7 | 7 |
 
-Trim bench, 16 seeds at tt: count spacing near count 5 from 0.357 to 0.398 us (the plan assumed
-0.22 us); in the empty race no column tripped in any seed, and the reference with its extra half
-unit tripped before the end of the race in 8 of the 16 (doc/failures/empty_race_reference.md).
+The vbp rise is common to every column (doc/failures/vbp_kick.md). The column bench's seven
+stand-in columns swing together, so its figure is the harder case; the race bench's is the IP's own.
+@@TRIMTEXT@@
 
 ### CPU time
 
-The same run took 1 h 22 min of wall time and 608 CPU-minutes (36,466 s user time, `/usr/bin/time
--v bash .ci/run`, eight cores, make test included); signoff's spec check took 4,916 s of it. Each
-ngspice run uses one thread, and with eight runs on eight cores their wall times stand for their
-CPU times: race at ss 1,532 s (25.5 min), race at the other corners 1,334 to 1,530 s, a trim seed
-1,606 to 1,845 s, column and rank 362 to 387 s, ramp 5 s. The race bench at the slow corner passes
-the 8 CPU-minute budget of the plan by a factor of 3.2 (a separate `/usr/bin/time signoff sim
-signoff/treslide.toml race --corner ss_1p08V_0C` gave 24.8 CPU-minutes), and the whole run passes
-CI's aim of 30 minutes by a factor of 2.7 (doc/failures/cpu_budget.md).
+Each ngspice run uses one thread; the CPU time is the process's own (bench/cpu_time.sh), taken
+with eight runs sharing the eight cores. The table gives every bench of the run.
+
+| Bench | Runs | CPU time, s | Timepoints | Rejected timepoints |
+|---|---|---|---|---|
+| race | tt, ss, ff, sf, fs | 1,801, 1,766, 1,774, 1,821, 1,759 | 42,772 to 45,190 | 8,432 to 8,990 |
+| column | tt, ss, ff, sf, fs | 548, 593, 540, 612, 591 | 41,485 to 42,890 | 8,022 to 8,428 |
+| rank | ss | 594 | 41,661 | 8,475 |
+@@TRIMCPU@@
+
+@@WALL@@ The levers tried, the
+attempts with looser settings and why each was dropped are in doc/failures/cpu_budget.md. Both
+CPU gates of the corners work, a trim seed at 1,000 CPU-s or less at tt and the whole `.ci/run`
+within 60 minutes, are missed.
 
 ### Benches
 
 | Bench | Deck | What it runs |
 |---|---|---|
 | race | bench/race.sp | whole IP and treslide_ctrl (d_cosim), supplies and ibias from 0 V, all-ones write, calibration, one decision at five units a column, the two-count-margin pattern, one decision |
-| column | bench/column.sp | column 0 and the reference with the ramp, bias, inhibit and logic, the ramp loaded by seven more sinks; calibration, then 6 against 7 both ways |
-| rank | bench/rank.sp | as column, 9 against 10 both ways |
+| column | bench/column.sp | column 0 and the reference with the ramp, bias, inhibit and logic, the ramp and vbp loaded as by seven more columns; calibration, 6 against 7 both ways, then one active cell against an empty reference with its half unit on |
+| rank | bench/rank.sp | as column, 9 against 10 both ways, then one against none |
 | trim | bench/trim.sp | whole IP and logic on 16 fixed mismatch seeds: one mid-code race, calibration, five and six rows (count spacing), then a race with every row off |
 | ramp | bench/ramp.sp | ramp block with nine sink gates on its node |
 
-bench/measure.py turns each deck's raw crossings into the figures of the rows; tests/test_measure.py
-holds it to known answers. bench/latch.sp and bench/bias.sp are block benches used while
-designing. They are not in the sign-off configuration; the figures quoted from them in doc/failures
-come from runs with a `[[bench]]` entry added to a scratch copy of signoff/treslide.toml.
+bench/measure.py turns each deck's raw crossings into the figures of the rows, and adds each run's
+CPU time (bench/cpu_time.sh, because ngspice's rusage times are wall-clock), timepoints and
+rejected timepoints; tests/test_measure.py holds it to known answers. bench/latch.sp and
+bench/bias.sp are block benches used while designing and at the crossings (mk/crossings.toml).
+They are not in the sign-off configuration.
 bench/ctrl_io.spice and the four *_stimulus.spice files are typed out by bench/gen_ctrl_io.py and
 bench/gen_stimulus.py, and `make test` checks that they match.
 
@@ -146,8 +160,9 @@ mk/crossings.toml. It is not part of CI; its last results are in doc/crossings.m
   "Timestep too small" at some corners, so trtol stays at 1. A digital clock source for the logic
   gave the same warning, so the clock stays an analog source read through an adc_bridge
   (doc/failures/cpu_budget.md).
-- The logic's pins are driven and loaded by kit inverters (sg13g2_inv_1) behind inverting bridges.
-  They have half the transistors of kit buffers and give the analog pins the same output stage.
+- The logic's pins are driven and loaded by kit buffers (sg13g2_buf_1). Kit inverters behind
+  inverting bridges saved a fifth of the column bench's CPU time, but two of the 16 trim seeds then
+  stopped with "Timestep too small" just after a period edge, which the buffers pass.
 
 ## 5 Not built yet
 

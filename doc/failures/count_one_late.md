@@ -24,13 +24,16 @@ At 70 C n U_T is 15% larger, and both terms grow with it.
 
 The precharge is now two clock cycles and the race eight, in the same 10 us period. The ramp
 still needs under 1 us to return to the replica level after a full race, and the summing lines
-and latches reset within nanoseconds, so 2 us of precharge is enough. With the 8 us race the same
-pattern gave (column bench, schematic, 2026-12-24):
+and latches reset within nanoseconds, so 2 us of precharge is enough. With the 8 us race the
+column bench's last race gave, in the sign-off run of commit c30fbd4 (schematic, 2026-12-24):
 
 | Corner | Column 0 trips after the race start | Outcome |
 |---|---|---|
-| tt, 1.20 V, 27 C | 6.36 us | valid, winner 0 |
-| fs, 1.32 V, 70 C | 6.70 us | valid, winner 0 |
+| tt, 1.20 V, 27 C | 6.17 us | valid, winner 0 |
+| ss, 1.08 V, 0 C | 6.20 us | valid, winner 0 |
+| ff, 1.32 V, 70 C | 5.65 us | valid, winner 0 |
+| sf, 1.08 V, 0 C | 5.97 us | valid, winner 0 |
+| fs, 1.32 V, 70 C | 6.54 us | valid, winner 0 |
 
 The column bench now ends with this race at every corner, held by the project row
 `one_against_none`, and `make crossings` runs it at the crossings (doc/crossings.md). A lower

@@ -56,20 +56,36 @@ spacing, about 3.8 ns.
    is about 5 ns there) with 27% fewer timepoints, and the latch bench at ss moved its detector by
    1 ns and still blocked the later column. abstol=1e-14 with chgtol=1e-16 stopped at tt at
    26.5 us. The whole sign-off with reltol 3e-4 (`.ci/run` at 4abda94) then stopped in 2 of the
-   16 trim seeds, at 24.5 us and 66.5 us, both clock edges. The tolerances stay as they were.
+   16 trim seeds, at 24.5 us and 66.5 us, both clock edges. That run still had the kit
+   inverters of attempt 4.
+
+4. Kit inverters at the logic's pins, with the present tolerances: the race and column benches
+   passed at the five corners and `make crossings` at nine crossings, but the whole sign-off
+   (`.ci/run` at b4348d9) stopped in trim seed 2 at 24.5 us and seed 6 at 44.5 us, each a few
+   nanoseconds after a period edge, where every pin driver switches. With kit buffers seed 2 ran
+   past that point (a scratch run of seeds 1 and 2), and a larger Newton limit (itl4=100) with the
+   inverters did not. The pins keep their kit buffers.
 
 The digital clock printed the d_cosim warning at the present settings as well, so the logic keeps
 its analog clock through an adc_bridge.
 
 ## 5 What stays, and the gates
 
-Kept: kit inverters at the logic's pins, the shorter bench schedules, and the present tolerances
-(reltol=1e-4, abstol=1e-15, chgtol=1e-17, trtol 1). The whole sign-off of @@RUN@@ gave:
+Kept: the shorter bench schedules and reltol 3e-4. Kit buffers at the logic's pins, the analog
+clock, abstol=1e-15, chgtol=1e-17 and trtol 1 stay as they were. With reltol 3e-4 the earlier
+trim failures came only with kit inverters, and seeds 2 and 6, which stopped then, were run again
+with kit buffers (attempt 5 below).
 
-@@CPUGATES@@
+5. reltol 3e-4 with kit buffers: @@GRESULT@@
 
-Both gates are missed after the three attempts above. Every tolerance lever loosens the step
-control at the logic's clock edges, where d_cosim can not step back, and the runs then stop in some
-corner or seed. Not tried: starting the trim bench's calibration 5 us earlier (written, not run),
-and presetting the trim bench's weights by initial conditions, which would drop the all-ones write
-that the specification gives the bench.
+The sign-off run of c30fbd4 (kit buffers, reltol 1e-4, started 2026-12-24 19:59) measured the CPU
+times in README.md, section 2: race 1,759 to 1,821 CPU-s, column 540 to 612 CPU-s, with eight
+runs on eight cores. Its trim seeds would have taken about 2,200 CPU-s each, and the whole run
+about 110 minutes, too close to CI's limit of 120, which is why reltol 3e-4 was taken up again.
+
+Both gates of the corners work are missed after the attempts above: a trim seed at 1,000 CPU-s or
+less at tt (@@TRIMCPU@@), and the whole `.ci/run` within 60 minutes (@@WALL@@). Every tolerance
+lever beyond reltol 3e-4 loosens the step control at the logic's clock edges, where d_cosim can
+not step back, and the runs then stopped in some corner or seed. Not tried: starting the trim
+bench's calibration 5 us earlier (written, not run), and presetting the trim bench's weights by
+initial conditions, which would drop the all-ones write that the specification gives the bench.

@@ -16,7 +16,11 @@ ln(1 + 1/48) / ln(7/6), or 0.13 count. A uniform spread over that interval has a
 +0.067 count and no negative values, apart from mismatch between the races and the decision delay
 of the inhibit (about 1 ns, or 0.003 count).
 
-@@TRIMDATA@@
+The trim bench of the sign-off run at commit 4abda94 (2026-12-24, schematic, tt, reltol 3e-4 and
+kit inverters at the logic's pins; 13 of its 16 seeds completed before the run was stopped) gives
+104 trimmed columns. Their error after trim has a mean of +0.064 count, a spread of 0.036 count,
+and lies between -0.006 and +0.141 count; 102 of the 104 are positive. The mean matches the half
+LSB above, and the worst column (0.141 count) is one LSB plus mismatch between the races.
 
 ## 3 Why it stays
 

@@ -35,8 +35,8 @@ The column fixture now adds the missing gate area of each absent column (five ce
 fifteen trim units, W = 40 um, L = 4 um, drain at vdda), so vbp carries its load in the IP. The
 column bench prints `vbp_rise_mv` and `vbp_fall_mv` over its first race at every corner, and the
 race bench prints `vbp_rise_mv` over its pattern race for the whole IP (README.md, section 2).
-With the load in place the column bench rises 5.9 to 7.0 mV over the corners, and the IP's pattern
-race 0.7 to 1.4 mV. The column bench stays the harder case, because its seven stand-in lines carry
+With the load in place the column bench rises 5.9 to 7.0 mV over the five corners, and the IP's
+pattern race 0.7 to 1.4 mV (sign-off run of commit c30fbd4). The column bench stays the harder case, because its seven stand-in lines carry
 35 units that cross and swing together within about 1.5 us, where the pattern's columns spread
 their trips over 3 us.
 
