@@ -7,7 +7,8 @@ once at those crossings, outside CI, with `make crossings` (`signoff sim mk/cros
 bias latch column`, schematic netlists, reltol=1e-4, run on 2026-12-24). The run used the
 committed circuits, tolerances and decks, except that the logic's pins in the column bench were
 then driven by kit inverters, which the benches have since replaced by kit buffers
-(doc/failures/cpu_budget.md, attempt 4). It has not been run again with the buffers. The column bench covers the cell, trim, column, reference
+(doc/failures/cpu_budget.md, attempt 4), and mk/crossings.toml now has reltol=3e-4, as the
+sign-off configuration has. It has not been run again with either change. The column bench covers the cell, trim, column, reference
 column, ramp, bias and inhibit blocks together, with the logic through d_cosim.
 
 ## 1 Results
