@@ -49,10 +49,8 @@ has reltol=3e-4 instead, which moved no detector trip by more than 2.4 ns at the
 (doc/failures/cpu_budget.md), and the trim figures come from `signoff sim signoff/treslide.toml
 trim --corner tt_1p20V_27C --samples 8` with it, seeds 1 to 8 of the 16. No whole `.ci/run` of the
 committed configuration was completed in this session; its verdict is the one that CI gives.
-When this README was written those eight seeds had run 23.8 CPU-minutes each, past every point
-at which earlier trim runs had stopped, and had not finished, so the trim rows quote the 13 seeds
-that completed in the stopped sign-off run of commit 4abda94 (reltol 3e-4, kit inverters at the
-logic's pins).
+All eight seeds completed, seeds 2 and 6 among them, which had stopped in earlier runs with
+kit inverters at the logic's pins. Seeds 9 to 16 were not run with the committed configuration.
 Corners are those of signoff/treslide.limits.toml: tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C,
 sf 1.08 V 0 C, fs 1.32 V 70 C.
 
@@ -66,9 +64,9 @@ sf 1.08 V 0 C, fs 1.32 V 70 C.
 | supply_current_1ua (stretch) | at most 1 uA | 0.908 uA | tt | met, schematic |
 | column_rank_6_7: counts 6 and 7 ranked both ways after calibration | at least 1 | 1 | all five corners | met on the schematic column only; the drawn column is pending |
 | rank_9_10_slow (stretch): counts 9 and 10 ranked both ways | at least 1 | 1 | ss | met, schematic |
-| trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.141 count | tt, 13 seeds of the run of 4abda94 | met on the seeds that ran; the committed configuration's 16 seeds are judged by CI |
-| trim_error_before (printed, no limit) | none | 0.209 count | tt, same 13 seeds | printed, schematic |
-| empty_pattern (project row): no active cell after calibration, logic reports none | at least 1 | 1 in each of the 13 seeds | tt | met on the seeds that ran |
+| trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.122 count | tt, seed 8 of seeds 1 to 8 | met on seeds 1 to 8; all 16 are judged by CI |
+| trim_error_before (printed, no limit) | none | 0.296 count | tt, seed 7 | printed, schematic |
+| empty_pattern (project row): no active cell after calibration, logic reports none | at least 1 | 1 in each of seeds 1 to 8 | tt | met on seeds 1 to 8 |
 | model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations, logic_area | as locked | not measured | | not built yet, in signoff/pending |
 | ramp_slope (project row): ramp slope, node loaded by nine sinks | 19 to 21 mV/us | 19.75 mV/us (ramp bench alone, `signoff sim ... ramp`, committed configuration) | tt | met, schematic |
 | one_against_none (project row): one active cell after calibration beats an empty array | at least 1 | 1 | all five corners | met, schematic |
@@ -90,9 +88,9 @@ Figures that the benches print besides the rows, from the same run (schematic):
 
 The vbp rise is common to every column (doc/failures/vbp_kick.md). The column bench's seven
 stand-in columns swing together, so its figure is the harder case; the race bench's is the IP's own.
-In those 13 seeds the count spacing near count 5 was 0.40 to 0.51 us, the mean error after trim
-+0.064 count (doc/failures/trim_offset.md), and in the empty race the reference tripped first in
-every seed while up to eight empty columns tripped after it.
+In seeds 1 to 8 the count spacing near count 5 was 0.42 to 0.51 us, the mean error after trim
++0.062 count with 62 of 64 columns positive (doc/failures/trim_offset.md), and in the empty race
+the reference tripped first in every seed while up to eight empty columns tripped after it.
 
 ### CPU time
 
@@ -104,8 +102,7 @@ with eight runs sharing the eight cores. The table gives every bench of the run.
 | race | tt, ss, ff, sf, fs | 1,801, 1,766, 1,774, 1,821, 1,759 | 42,772 to 45,190 | 8,432 to 8,990 |
 | column | tt, ss, ff, sf, fs | 548, 593, 540, 612, 591 | 41,485 to 42,890 | 8,022 to 8,428 |
 | rank | ss | 594 | 41,661 | 8,475 |
-| trim | seeds 1 to 8, committed configuration | more than 1,428 each (not finished when written) | | |
-| trim | 13 seeds of the run of 4abda94 (kit inverters) | 1,168 to 1,387 | 36,032 to 40,748 | 8,319 to 9,818 |
+| trim | seeds 1 to 8, committed configuration | 1,560 to 1,721 | 40,959 to 44,777 | 9,999 to 11,249 |
 | ramp | tt, committed configuration | 6.6 | 3,516 | 136 |
 
 No whole run was timed: the run of c30fbd4 was stopped after 40 minutes, and from its CPU times a
