@@ -66,7 +66,7 @@ signoff: all
 
 # short benches at the corners' crossings, outside CI (doc/crossings.md)
 crossings: all
-	signoff sim mk/crossings.toml ramp bias latch column -j $$(nproc) --out build/crossings
+	signoff sim mk/crossings.toml ramp bias latch column race -j $$(nproc) --out build/crossings
 
 clean:
 	rm -rf build

@@ -108,7 +108,7 @@ XIO   vddd clk rst_n cal_start rank
 + trim0 trim1 trim2 trim3 nc_trim4 nc_trim5 nc_trim6 nc_trim7 nc_trim8 nc_trim9 nc_trim10 nc_trim11
 + nc_trim12 nc_trim13 nc_trim14 nc_trim15 nc_trim16 nc_trim17 nc_trim18 nc_trim19 nc_trim20 nc_trim21
 + nc_trim22 nc_trim23 nc_trim24 nc_trim25 nc_trim26 nc_trim27 nc_trim28 nc_trim29 nc_trim30 nc_trim31
-+ cal_done cal_fail winner0 winner1 winner2 valid none ctrl_io
++ cal_done cal_fail winner0 winner1 winner2 valid none fault ctrl_io
 
 * ------------------------------------------------------------------------------
 * run and measure
@@ -116,9 +116,8 @@ XIO   vddd clk rst_n cal_start rank
 .control
 set num_threads=1
 save v(vdda) v(pre) v(ramp) v(ibias) v(win0) v(winref) v(trim0) v(trim1) v(trim2) v(trim3)
-save v(valid) v(none) v(winner0) v(winner1) v(winner2)
 cd $ROOT
-tran 100n 106.5u
+tran 100n 96.5u
 meas tran r_vdd find v(vdda) at=70u
 let vh = r_vdd/2
 
@@ -149,18 +148,6 @@ let t_b = r_t_race_b + 7.9u
 meas tran r_win0_b find v(win0) at=$&t_b
 meas tran r_winref_b find v(winref) at=$&t_b
 
-* one active cell against none, half unit on
-meas tran r_t_race_c when v(pre)=$&vh fall=1 td=96u
-let t_c = r_t_race_c + 7.9u
-let t_c_out = r_t_race_c + 8.9u
-meas tran r_win0_c find v(win0) at=$&t_c
-meas tran r_winref_c find v(winref) at=$&t_c
-meas tran r_t_one when v(win0)=$&vh rise=1 td=$&r_t_race_c
-meas tran r_valid_c find v(valid) at=$&t_c_out
-meas tran r_none_c find v(none) at=$&t_c_out
-meas tran r_winner0_c find v(winner0) at=$&t_c_out
-meas tran r_winner1_c find v(winner1) at=$&t_c_out
-meas tran r_winner2_c find v(winner2) at=$&t_c_out
 shell sh bench/cpu_time.sh
 rusage all
 .endc

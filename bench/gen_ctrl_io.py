@@ -15,9 +15,9 @@ WINS = ["winref"] + [f"win{i}" for i in range(7, -1, -1)]
 OUTPUTS = ([f"xb{i}" for i in range(ROWS - 1, -1, -1)]
            + ["pre", "rst", "cal", "boost", "half"]
            + [f"trim{i}" for i in range(TRIMS - 1, -1, -1)]
-           + ["cal_done", "cal_fail", "winner2", "winner1", "winner0", "valid", "none"])
+           + ["cal_done", "cal_fail", "winner2", "winner1", "winner0", "valid", "none", "fault"])
 PINS = [f"xb{i}" for i in range(ROWS)] + ["pre", "rst", "cal", "boost", "half"] + [f"trim{i}" for i in range(TRIMS)]
-STATUS = ["cal_done", "cal_fail", "winner0", "winner1", "winner2", "valid", "none"]
+STATUS = ["cal_done", "cal_fail", "winner0", "winner1", "winner2", "valid", "none", "fault"]
 
 
 def continued(names, width=8):

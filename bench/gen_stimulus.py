@@ -113,7 +113,7 @@ class Stimulus:
             "Cpin    ibias   0 1p",
             "",
             "* clock and reset of the logic",
-            "Vclk    clk_s  0 PULSE(0 {vddd} 0.5u 2n 2n 0.5u 1u)",
+            "Vclk    clk_s  0 PULSE(0 {vddd} 0.5u 2n 2n 1u 2u)",
             f"Rclk    clk_s  clk {RSOURCE}",
             f"Vrstn   rstn_s 0 PWL(0 0 {fmt(RESET_END)} 0 {fmt(RESET_END + EDGE)} {{vddd}})",
             f"Rrstn   rstn_s rst_n {RSOURCE}",
@@ -162,6 +162,10 @@ PATTERN = matrix({
 })
 PATTERN_WINNER = 5
 
+# One active cell: row 0 rewritten with a single one, in column 3
+ONE_CELL_COLUMN = 3
+ONE_CELL_ROW = 0
+
 
 # Periods start at 4.5 us + k 10 us, and calibration is done at 74.5 us.
 # Weights are written in the 2 us precharge of a period. The logic takes its
@@ -170,22 +174,30 @@ PATTERN_WINNER = 5
 
 
 def race():
-    s = Stimulus("race_stimulus.spice   calibration, five-unit and pattern decisions")
+    """Every row off (74.5 us), five units a column (84.5 us), one active cell
+    against an empty array (94.5 us), the pattern (104.5 us)."""
+    s = Stimulus("race_stimulus.spice   calibration, idle, five-unit, one-cell and pattern decisions")
     s.write(6e-6, ALL_ONES)
     s.cal_start.set(7.8e-6, 1)
     s.cal_start.set(9.2e-6, 0)
-    s.write(74.6e-6, matrix({**{c: range(ROWS) for c in range(8)}, 8: []}))
+    ones = {c: range(ROWS) for c in range(8)}
+    s.write(74.6e-6, matrix({**ones, 8: []}))
     s.rows(80e-6, FIVE_ROWS)
-    s.rows(92e-6, PATTERN_ROWS)
+
+    # one wordline pulse leaves a single one in the active row
+    s.rows(92e-6, [ONE_CELL_ROW])
+    one_cell = {c: [row for row in range(ROWS) if row != ONE_CELL_ROW] for c in range(8)}
+    one_cell[ONE_CELL_COLUMN] = range(ROWS)
+    s.write(94.6e-6, matrix({**one_cell, 8: []}))
+
     # written in the precharge of the pattern period, rows already switched
-    s.write(94.6e-6, PATTERN)
+    s.rows(102e-6, PATTERN_ROWS)
+    s.write(104.6e-6, PATTERN)
     return s
 
 
 def ranking(title, low, high):
-    """Column 0 against the reference, low against high counts both ways,
-    then column 0 with one active cell against an empty reference with its
-    half unit on, as in normal use."""
+    """Column 0 against the reference, low against high counts both ways."""
     s = Stimulus(title)
     s.rank.set(1e-6, 1)
     s.write(6e-6, ALL_ONES)
@@ -198,9 +210,6 @@ def ranking(title, low, high):
     standins = {c: range(ROWS) for c in range(1, 8)}
     s.write(74.6e-6, matrix({**standins, 0: range(low), 8: range(high)}))
     s.write(84.6e-6, matrix({**standins, 0: range(high), 8: range(low)}))
-    s.rows(90e-6, [0])
-    s.rank.set(90e-6, 0)
-    s.write(94.6e-6, matrix({**standins, 0: [0], 8: []}))
     return s
 
 
@@ -225,8 +234,8 @@ def trim():
 def main():
     files = {
         "race_stimulus.spice": race(),
-        "column_stimulus.spice": ranking("column_stimulus.spice   counts 6 and 7 both ways, one against none", 6, 7),
-        "rank_stimulus.spice": ranking("rank_stimulus.spice   counts 9 and 10 both ways, one against none", 9, 10),
+        "column_stimulus.spice": ranking("column_stimulus.spice   counts 6 and 7 both ways", 6, 7),
+        "rank_stimulus.spice": ranking("rank_stimulus.spice   counts 9 and 10 both ways", 9, 10),
         "trim_stimulus.spice": trim(),
     }
     for name, stimulus in files.items():

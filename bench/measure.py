@@ -16,6 +16,7 @@ import re
 import sys
 
 PERIOD = 10e-6
+RACE = 8e-6
 COLUMNS = 8
 # ngspice adds "from= ... to= ..." behind an averaging measure and "at= ..."
 # behind a maximum or minimum
@@ -98,25 +99,39 @@ def bias_ready(values, samples=8, bound=0.3e-3):
     return ready - need(values, "r_t_boost_end")
 
 
+def fired_alone(values, prefix, expected):
+    """Only the expected column's latch set, the reference's not."""
+    fired = [high(values, f"{prefix}{c}") for c in range(COLUMNS)]
+    return all(fired[c] == (c == expected) for c in range(COLUMNS)) and not high(values, f"{prefix}ref")
+
+
+def logic_reads(values, prefix, expected):
+    """The logic's pins show valid, the expected winner, and neither none
+    nor fault."""
+    winner = sum(high(values, f"{prefix}winner{b}") << b for b in range(3))
+    return (high(values, f"{prefix}valid") and not high(values, f"{prefix}none")
+            and not high(values, f"{prefix}fault") and winner == expected)
+
+
 def race(values):
     expected = int(need(values, "r_expected"))
     t_race = need(values, "r_t_race")
     fired = [high(values, f"r_win{c}") for c in range(COLUMNS)]
     ref_fired = high(values, "r_winref")
-    winner = sum(high(values, f"r_winner{b}") << b for b in range(3))
-    valid = high(values, "r_valid")
-    none = high(values, "r_none")
-    only_expected = all(fired[c] == (c == expected) for c in range(COLUMNS)) and not ref_fired
     figures = {
-        "winner_ok": int(only_expected and valid and not none and winner == expected),
+        "winner_ok": int(fired_alone(values, "r_win", expected) and logic_reads(values, "r_", expected)),
         "winners_latched": sum(fired) + int(ref_fired),
-        "logic_winner": winner,
+        "logic_winner": sum(high(values, f"r_winner{b}") << b for b in range(3)),
+        "fault": int(high(values, "r_fault")),
         "cal_periods": (need(values, "r_t_cal_done") - need(values, "r_t_enable")) / PERIOD,
         "idd_avg_ua": -need(values, "r_idd_avg") * 1e6,
         "vbp_rise_mv": (need(values, "r_vbp_race_max") - need(values, "r_vbp_race_start")) * 1e3,
     }
+    # the logic's pins, and the latch behind them
+    if "r_t_decided" in values:
+        figures["winner_delay_us"] = (values["r_t_decided"] - t_race) * 1e6
     if "r_t_win_expected" in values:
-        figures["winner_delay_us"] = (values["r_t_win_expected"] - t_race) * 1e6
+        figures["latch_delay_us"] = (values["r_t_win_expected"] - t_race) * 1e6
 
     figures["bias_ready_us"] = bias_ready(values) * 1e6
 
@@ -128,38 +143,72 @@ def race(values):
         if others:
             figures["lead_us"] = (min(others) - trips[expected]) * 1e6
 
-    lines = [need(values, f"r_sum{c}_at_rst") for c in range(COLUMNS)] + [need(values, "r_sumref_at_rst")]
+    lines = [need(values, f"r_at_rst_sum{c}") for c in range(COLUMNS)] + [need(values, "r_at_rst_sumref")]
     for c in range(COLUMNS):
         figures[f"sum{c}_at_rst_mv"] = lines[c] * 1e3
     figures["sumref_at_rst_mv"] = lines[-1] * 1e3
     figures["sum_at_rst_max_mv"] = max(lines) * 1e3
     for c in range(COLUMNS):
         figures[f"trim_code{c}"] = code(values, c)
+    figures.update(idle(values))
+    figures.update(one_cell(values))
+    return figures
+
+
+def in_race(values, name, t_race):
+    """A detector trip within the race that starts at t_race, or None. The
+    deck looks for the first trip from the race start on, which may lie in a
+    later race."""
+    t = values.get(name)
+    return t if t is not None and t_race < t < t_race + RACE else None
+
+
+def idle(values):
+    """Every row off after calibration: the reference must win and the logic
+    report none, with no fault."""
+    t_race = need(values, "r_t_idle")
+    figures = {"idle_none": int(high(values, "r_idle_none") and not high(values, "r_idle_valid")
+                                and not high(values, "r_idle_fault"))}
+    columns = [t for t in (in_race(values, f"r_idle_trip{c}", t_race) for c in range(COLUMNS))
+               if t is not None]
+    reference = in_race(values, "r_idle_tripref", t_race)
+    figures["idle_ref_tripped"] = int(reference is not None)
+    figures["idle_columns_tripped"] = len(columns)
+    if reference is not None and columns:
+        figures["idle_margin_us"] = (min(columns) - reference) * 1e6
+    return figures
+
+
+def one_cell(values):
+    """One active cell in one column against an empty array and the
+    reference's 1.5 units."""
+    expected = int(need(values, "r_one_expected"))
+    t_race = need(values, "r_t_one_race")
+    figures = {"one_ok": int(fired_alone(values, "r_one_win", expected)
+                             and logic_reads(values, "r_one_", expected))}
+    trip = in_race(values, "r_one_trip", t_race)
+    reference = in_race(values, "r_one_tripref", t_race)
+    if trip is not None:
+        figures["one_delay_us"] = (trip - t_race) * 1e6
+        if reference is not None:
+            figures["one_lead_us"] = (reference - trip) * 1e6
     return figures
 
 
 def column(values):
-    """Column 0 low against the reference high (a), then the other way (b),
-    then column 0 with one active cell against an empty reference (c)."""
+    """Column 0 low against the reference high (a), then the other way (b)."""
     a_ok = not high(values, "r_win0_a") and high(values, "r_winref_a")
     b_ok = high(values, "r_win0_b") and not high(values, "r_winref_b")
-    winner = sum(high(values, f"r_winner{b}_c") << b for b in range(3))
-    one_ok = (high(values, "r_win0_c") and not high(values, "r_winref_c")
-              and high(values, "r_valid_c") and not high(values, "r_none_c") and winner == 0)
-    figures = {
+    return {
         "rank_ok": int(a_ok and b_ok),
         "low_column_ok": int(a_ok),
         "high_column_ok": int(b_ok),
-        "one_ok": int(one_ok),
         "trim_code0": code(values, 0),
         "slope_mv_us": (need(values, "r_ramp_early") - need(values, "r_ramp_late")) * 1e3
         / ((need(values, "r_t_late") - need(values, "r_t_early")) * 1e6),
         "vbp_rise_mv": (need(values, "r_vbp_max") - need(values, "r_vbp_start")) * 1e3,
         "vbp_fall_mv": (need(values, "r_vbp_start") - need(values, "r_vbp_min")) * 1e3,
     }
-    if "r_t_one" in values:
-        figures["one_delay_us"] = (values["r_t_one"] - need(values, "r_t_race_c")) * 1e6
-    return figures
 
 
 def trim(values):

@@ -30,5 +30,5 @@ XIO   vddd clk rst_n cal_start rank
 + trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 + trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23
 + trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
-+ cal_done cal_fail winner0 winner1 winner2 valid none ctrl_io
++ cal_done cal_fail winner0 winner1 winner2 valid none fault ctrl_io
 

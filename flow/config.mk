@@ -34,7 +34,7 @@ export DIE_AREA      = 0 0 150 150
 export CORE_AREA     = 25 25 125 125
 export PLACE_DENSITY = 0.40
 
-# Liberty's fanout limit of 8 holds for the clock tree too. At 1 MHz the
+# Liberty's fanout limit of 8 holds for the clock tree too. At 500 kHz the
 # smallest buffer drives it in time and takes a third of the clock power of
 # the default sg13g2_buf_4.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \

@@ -20,7 +20,7 @@ LIBRARIES = {
     "FAST_LIB":    "sg13g2_stdcell_fast_1p32V_m40C.lib",
     "TYPICAL_LIB": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
-SUPPLY_V         = 1.2
+SUPPLY_V         = {"typical": 1.2, "fast": 1.32}
 VCD_SCOPE        = "treslide_ctrl_activity/dut"
 MIN_ANNOTATED    = 95.0
 CORNERS          = ("slow", "fast")
@@ -75,43 +75,70 @@ def parse_routed(text):
 
 
 def parse_power(text):
-    """Total power in W and the share of pins annotated from the VCD."""
-    total = annotated = unannotated = None
+    """Total and leakage power in W of each corner, and the share of pins annotated from the VCD."""
+    power, corner = {}, None
+    annotated = unannotated = None
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["Total"] and len(words) >= 5:
-            total = _number(words[4], "total power")
+        if words[:1] == ["power:"]:
+            if len(words) != 2 or words[1] not in SUPPLY_V or words[1] in power:
+                raise FlowError(f"unexpected power line: '{line}'")
+            corner = words[1]
+            power[corner] = None
+        elif words[:1] == ["Total"] and len(words) >= 5:
+            if corner is None or power[corner] is not None:
+                raise FlowError(f"Total line outside a corner's report: '{line}'")
+            power[corner] = (_number(words[4], f"{corner} total power"),
+                             _number(words[3], f"{corner} leakage power"))
         elif words[:1] == ["vcd"] and len(words) == 2:
             annotated = int(_number(words[1], "annotated pins"))
         elif words[:1] == ["unannotated"] and len(words) == 2:
             unannotated = int(_number(words[1], "unannotated pins"))
         elif "STA-1452" in line:
             raise FlowError("the VCD's clock period differs from the SDC's")
-    if total is None:
-        raise FlowError("report_power gave no Total line")
+
+    missing = [corner for corner in SUPPLY_V if power.get(corner) is None]
+    if missing:
+        raise FlowError("report_power gave no Total line for " + ", ".join(missing))
     if annotated is None or unannotated is None:
         raise FlowError("report_activity_annotation gave no counts")
     share = 100.0 * annotated / max(annotated + unannotated, 1)
     if share < MIN_ANNOTATED:
         raise FlowError(f"only {share:.1f}% of the pins have activity from the VCD")
-    if total <= 0.0:
-        raise FlowError(f"total power {total} W is not positive")
-    return total, share
+    for corner, (total, leakage) in power.items():
+        if not 0.0 < leakage < total:
+            raise FlowError(f"{corner} power: leakage {leakage} W against a total of {total} W")
+    return power, share
 
 
 def figures(routed_text, power_text):
     slack, found = parse_routed(routed_text)
-    total, share = parse_power(power_text)
+    power, share = parse_power(power_text)
     return {
-        "setup_slack_ns":     min(slack[corner][0] for corner in CORNERS),
-        "hold_slack_ns":      min(slack[corner][1] for corner in CORNERS),
-        "route_violations":   found["unrouted"] + found["drc"] + found["antenna"],
-        "area_um2":           found["area"],
-        "supply_current_ua":  total / SUPPLY_V * 1e6,
-        "power_uw":           total * 1e6,
-        "annotated_pins_pct": share,
-        "logic_cells":        found["cells"],
+        "setup_slack_ns":         min(slack[corner][0] for corner in CORNERS),
+        "hold_slack_ns":          min(slack[corner][1] for corner in CORNERS),
+        "route_violations":       found["unrouted"] + found["drc"] + found["antenna"],
+        "area_um2":               found["area"],
+        "supply_current_ua":      power["typical"][0] / SUPPLY_V["typical"] * 1e6,
+        "supply_current_fast_ua": power["fast"][0] / SUPPLY_V["fast"] * 1e6,
+        "leakage_ua":             power["typical"][1] / SUPPLY_V["typical"] * 1e6,
+        "power_uw":               power["typical"][0] * 1e6,
+        "annotated_pins_pct":     share,
+        "logic_cells":            found["cells"],
     }
+
+
+def check_supplies():
+    """The nominal voltage of each power corner's Liberty must be the one used for its current."""
+    for corner, name in (("typical", "TYPICAL_LIB"), ("fast", "FAST_LIB")):
+        path = PLATFORM / "lib" / LIBRARIES[name]
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as error:
+            raise FlowError(f"cannot read {path}: {error}") from None
+        found = re.search(r"^\s*nom_voltage\s*:\s*([0-9.]+)\s*;", text, re.M)
+        if not found or _number(found.group(1), f"{path.name} nom_voltage") != SUPPLY_V[corner]:
+            raise FlowError(f"{path.name} is not at {SUPPLY_V[corner]} V")
 
 
 # ------------------------------------------------------------------------------
@@ -135,6 +162,8 @@ def main():
 
     # Yosys's ABC hangs on a long TMPDIR.
     environment = os.environ | {"TMPDIR": "/tmp", "FLOW_HOME": str(FLOW_HOME)}
+
+    check_supplies()
 
     # flow
     run("the OpenROAD flow",

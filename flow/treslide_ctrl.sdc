@@ -1,9 +1,9 @@
 # =============================================================================
-# treslide_ctrl.sdc   1 MHz clock, pin budgets and derate
+# treslide_ctrl.sdc   500 kHz clock, pin budgets and derate
 # =============================================================================
 current_design treslide_ctrl
 
-set clock_period 1000.0
+set clock_period 2000.0
 set port_budget  [expr {0.2 * $clock_period}]
 
 create_clock -name clk -period $clock_period [get_ports clk]

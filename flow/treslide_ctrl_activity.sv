@@ -5,7 +5,8 @@
 
 module treslide_ctrl_activity;
 
-  localparam time ClockPeriod  = 1000;
+  localparam time ClockPeriod  = 2000;
+  localparam int  Phases       = 5;
   localparam int  Periods      = 40;
   localparam int  SetupPeriods = 60;
 
@@ -27,6 +28,7 @@ module treslide_ctrl_activity;
   logic [2:0]  winner;
   logic        valid;
   logic        none;
+  logic        fault;
 
   treslide_ctrl dut (.*);
 
@@ -54,14 +56,14 @@ module treslide_ctrl_activity;
   endfunction
 
   // Inputs move half a cycle away from the clock edges. The latches clear in
-  // precharge, and the winner sets its latch four cycles into the race.
+  // precharge, and the winner sets its latch in the second cycle of the race.
   always @(negedge clk) begin
     if (pre) begin
       race_cycle <= 0;
       win        <= '0;
     end else begin
       race_cycle <= race_cycle + 1;
-      if (race_cycle == 3)
+      if (race_cycle == 1)
         win <= cal ? calibration_race(trim) : outcome;
     end
   end
@@ -93,7 +95,7 @@ module treslide_ctrl_activity;
 
     fork
       wait (cal_done);
-      #(SetupPeriods * 10 * ClockPeriod);
+      #(SetupPeriods * Phases * ClockPeriod);
     join_any
     if (!cal_done || cal_fail)
       $fatal(1, "activity: calibration did not finish");
@@ -107,7 +109,7 @@ module treslide_ctrl_activity;
       @(posedge pre);
       decisions++;
       #1;
-      if (valid && !none)
+      if (valid && !none && !fault)
         valid_reads++;
     end
     $dumpflush;
@@ -115,7 +117,7 @@ module treslide_ctrl_activity;
     if (valid_reads != decisions)
       $fatal(1, "activity: %0d valid reads in %0d decisions", valid_reads, decisions);
     $display("activity: %0d decisions in %0d periods, window %0d to %0d ns",
-             decisions, Periods, $time - Periods * 10 * ClockPeriod - 1, $time - 1);
+             decisions, Periods, $time - Periods * Phases * ClockPeriod - 1, $time - 1);
     $finish(0);
   end
 

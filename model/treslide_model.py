@@ -11,6 +11,7 @@ MID_CODE = 8
 TRIM_STEPS = 8                      # codes per unit
 TRIM_BITS = 4
 MARGINS = [0.25 * k for k in range(1, 9)]
+HALF_UNIT = 0.5                     # reference's extra current in normal mode
 
 
 class ModelError(Exception):
@@ -25,16 +26,19 @@ class ModelError(Exception):
 SCALARS = [
     "temperature_c",
     "unit_current_a", "unit_vbp_v", "column_current_a",
+    "leak_one_a", "leak_two_a",
     "sink_drain_v",
-    "replica_v", "ramp_fit_end_s",
-    "line_units", "line_low_v", "line_high_v", "line_t_low_s", "line_t_high_s",
+    "replica_v",
+    "line_units", "line_hold_v", "line_gate_v",
+    "line_low_v", "line_high_v", "line_t_low_s", "line_t_high_s",
     "line_v_trip", "line_lead_s", "line_t_det_s", "line_t_win_s", "line_t_inh_s",
 ]
 TABLES = {
     "unit_bias": 2,          # reference swept: vbp (V), unit current (A)
     "unit_mismatch": 2,      # seed, unit current (A)
     "sink_gate": 2,          # gate (V), saturation current at sink_drain_v (A)
-    "sink_drain": 2,         # drain (V), current at the six-unit gate level (A)
+    "sink_grid": 5,          # gate (V), drain (V), current (A), dQd/dVd (F), -dQd/dVg (F)
+    "column_line": 3,        # line (V), column current at count 5 (A), one off cell (A)
     "sink_mismatch": 2,      # seed, sink current (A)
     "ramp": 3,               # time from the race start (s), ramp (V), vbp (V)
     "noise": 2,              # frequency (Hz), line current noise density (A/sqrt(Hz))
@@ -155,6 +159,59 @@ def increasing(rows, name):
     return xs
 
 
+def bracket(xs, x):
+    """Index of the segment holding x and the fraction along it, held at the ends."""
+    if x <= xs[0]:
+        return 0, 0.0
+    if x >= xs[-1]:
+        return len(xs) - 2, 1.0
+    k = bisect.bisect_right(xs, x) - 1
+    return k, (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+class SinkGrid:
+    """Sink current, drain capacitance and gate coupling over gate and drain.
+
+    The current is interpolated on its logarithm along the gate wherever it is
+    positive, and linearly along the drain."""
+
+    def __init__(self, rows):
+        self.gates = sorted({row[0] for row in rows})
+        self.drains = sorted({row[1] for row in rows})
+        cells = {(row[0], row[1]): row[2:] for row in rows}
+        if (len(self.gates) < 2 or len(self.drains) < 2 or len(cells) != len(rows)
+                or len(cells) != len(self.gates) * len(self.drains)):
+            raise ModelError("[sink_grid] must hold every gate level at every drain level once")
+        self.logarithmic, self.current, self.capacitance, self.coupling = [], [], [], []
+        for drain in self.drains:
+            column = [cells[(gate, drain)] for gate in self.gates]
+            currents = [current for current, _, _ in column]
+            positive = all(current > 0 for current in currents)
+            if drain > 0 and not positive:
+                raise ModelError("[sink_grid] currents must be positive above 0 V on the drain")
+            if positive and any(b <= a for a, b in zip(currents, currents[1:])):
+                raise ModelError("[sink_grid] current must rise with the gate")
+            self.logarithmic.append(positive)
+            self.current.append([math.log(c) if positive else c for c in currents])
+            self.capacitance.append([capacitance for _, capacitance, _ in column])
+            self.coupling.append([coupling for _, _, coupling in column])
+
+    def at(self, gate, drain):
+        """Current (A), drain capacitance (F) and gate coupling (F)."""
+        i, f = bracket(self.gates, gate)
+        j, h = bracket(self.drains, drain)
+        values = []
+        for k in (j, j + 1):
+            current = self.current[k][i] + (self.current[k][i + 1] - self.current[k][i]) * f
+            if self.logarithmic[k]:
+                current = math.exp(current)
+            capacitance = self.capacitance[k][i] + (self.capacitance[k][i + 1]
+                                                    - self.capacitance[k][i]) * f
+            coupling = self.coupling[k][i] + (self.coupling[k][i + 1] - self.coupling[k][i]) * f
+            values.append((current, capacitance, coupling))
+        return tuple(a + (b - a) * h for a, b in zip(*values))
+
+
 # ------------------------------------------------------------------------------
 # model
 # ------------------------------------------------------------------------------
@@ -164,7 +221,7 @@ class Treslide:
     def __init__(self, scalars, tables):
         self.thermal_voltage = BOLTZMANN_OVER_Q * (scalars["temperature_c"] + 273.15)
 
-        # unit source and its bias
+        # unit source, its bias and the off cells
         self.unit_current = scalars["unit_current_a"]
         self.unit_vbp = scalars["unit_vbp_v"]
         bias = sorted(tables["unit_bias"], key=lambda row: row[1])
@@ -174,8 +231,10 @@ class Treslide:
             raise ModelError("the unit current must rise as vbp falls")
         self.unit_slope = -slope
         self.unit_sigma = relative_sigma(tables["unit_mismatch"])
+        self.leak_one = scalars["leak_one_a"]
+        self.leak_two = scalars["leak_two_a"]
 
-        # sink: saturation current against gate, and the drain factor
+        # sink: saturation current against gate, and the grid the race runs on
         gate = tables["sink_gate"]
         self.sink_gate = increasing(gate, "sink_gate")
         if any(current <= 0 for _, current in gate):
@@ -183,22 +242,24 @@ class Treslide:
         self.sink_log_current = [math.log(current) for _, current in gate]
         if any(b <= a for a, b in zip(self.sink_log_current, self.sink_log_current[1:])):
             raise ModelError("[sink_gate] current must rise with the gate")
-        drain = tables["sink_drain"]
-        self.drain_voltage = increasing(drain, "sink_drain")
-        reference = interpolate(self.drain_voltage, [c for _, c in drain], scalars["sink_drain_v"])
-        self.drain_factor = [current / reference for _, current in drain]
+        self.grid = SinkGrid(tables["sink_grid"])
         self.sink_sigma = relative_sigma(tables["sink_mismatch"])
 
-        # ramp while no column has tripped, and the vbp excursion over the race
+        # ramp as simulated with its loads, and the vbp excursion over the race
         ramp = tables["ramp"]
         self.ramp_time = increasing(ramp, "ramp")
+        self.ramp_level = [level for _, level, _ in ramp]
         self.vbp_shift = [vbp - ramp[0][2] for _, _, vbp in ramp]
-        fit_end = scalars["ramp_fit_end_s"]
-        window = [(t, v) for t, v, _ in ramp if 0.1e-6 <= t <= fit_end]
-        slope, self.ramp_start = line_fit(window)
-        self.ramp_slope = -slope
-        if self.ramp_slope <= 0:
-            raise ModelError("the ramp must fall in the race")
+        falling_time, falling_level = [], []
+        for t, level in zip(self.ramp_time, self.ramp_level):
+            if not falling_level or level < falling_level[-1]:
+                falling_time.append(t)
+                falling_level.append(level)
+        if len(falling_level) < 2 or self.ramp_time[-1] < 4e-6:
+            raise ModelError("the ramp must fall over a race of 4 us at least")
+        self.falling_time = falling_time[::-1]
+        self.falling_level = falling_level[::-1]
+        self.ramp_slope = (self.ramp(0.5e-6) - self.ramp(4e-6)) / 3.5e-6
         self.replica = scalars["replica_v"]
         self.vbp_race = ramp[0][2]
         self.vbp_excursion = max(abs(s) for t, s in zip(self.ramp_time, self.vbp_shift)
@@ -207,12 +268,36 @@ class Treslide:
         # summing line: charged on a known current with the sink off, then
         # brought to the detector slowly with the sink held on
         line_units = scalars["line_units"]
+        self.line_units = line_units
+        self.line_hold = scalars["line_hold_v"]
         self.leakage = scalars["column_current_a"] - line_units * self.unit_current
+        # The leakage follows the line, mostly through the off switches, so the
+        # column is swept over the line voltage. Every row that is off leaks
+        # through its open row switch.
+        column_line = tables["column_line"]
+        self.line_voltage = increasing(column_line, "column_line")
+        # The sink is off but not dead in this sweep, and the grid counts it in
+        # the race, so its current at that gate is added back.
+        gate_off = scalars["line_gate_v"]
+        self.line_leakage = [current + self.grid.at(gate_off, voltage)[0]
+                             - line_units * self.unit_current
+                             - (ROWS - CALIBRATION_COUNT) * off
+                             for voltage, current, off in column_line]
+        self.line_leak_one = [off for _, _, off in column_line]
+
         rise = scalars["line_t_high_s"] - scalars["line_t_low_s"]
         if rise <= 0:
             raise ModelError("the summing line must rise from its low level to its high one")
         line_slope = (scalars["line_high_v"] - scalars["line_low_v"]) / rise
-        self.line_capacitance = scalars["column_current_a"] / line_slope
+        middle = (scalars["line_low_v"] + scalars["line_high_v"]) / 2
+        charging = interpolate(self.line_voltage, [row[1] for row in column_line], middle)
+        self.line_capacitance = charging / line_slope
+        # The grid carries the sink's own drain capacitance, so the part that
+        # the line run saw with the sink off is taken out of the line.
+        self.bare_capacitance = (self.line_capacitance
+                                 - self.grid.at(scalars["line_gate_v"], middle)[1])
+        if self.bare_capacitance <= 0:
+            raise ModelError("the line without its sink must keep a positive capacitance")
         self.trip = scalars["line_v_trip"]
         self.detector_lead = scalars["line_lead_s"]
         if not 0 < self.trip < 2 or self.detector_lead < 0:
@@ -232,21 +317,23 @@ class Treslide:
     # equations
     # --------------------------------------------------------------------------
     def ramp(self, t):
-        return self.ramp_start - self.ramp_slope * t
+        return interpolate(self.ramp_time, self.ramp_level, t)
+
+    def ramp_rate(self, t, half=50e-9):
+        early = max(t - half, 0.0)
+        return (self.ramp(t + half) - self.ramp(early)) / (t + half - early)
+
+    def ramp_time_at(self, level):
+        """First time at which the ramp falls to a level."""
+        return interpolate(self.falling_level, self.falling_time, level)
 
     def unit(self, t):
         """I_u exp(-dvbp / (n_p U_T)), with dvbp the common excursion of vbp."""
         shift = interpolate(self.ramp_time, self.vbp_shift, t) + self.vbp_race - self.unit_vbp
         return self.unit_current * math.exp(-shift / self.unit_slope)
 
-    def sink(self, gate, line=None):
-        """I_0 exp(V_G / (n U_T)), with n taken segment by segment from the
-        sweep because the sink is moderately inverted near twelve units, times
-        the drain factor of the line voltage."""
-        current = math.exp(interpolate(self.sink_gate, self.sink_log_current, gate))
-        if line is None:
-            return current
-        return current * interpolate(self.drain_voltage, self.drain_factor, line)
+    def sink(self, gate, line):
+        return self.grid.at(gate, line)[0]
 
     def sink_gate_for(self, current):
         return interpolate(self.sink_log_current, self.sink_gate, math.log(current))
@@ -259,30 +346,47 @@ class Treslide:
         high = interpolate(self.sink_log_current, self.sink_gate, log_current + step)
         return (high - low) / (2 * step)
 
-    def crossing_point(self, units):
+    def column_leakage(self, count, voltage):
+        """Leakage onto the line of a column of ones with count rows on."""
+        k, f = bracket(self.line_voltage, voltage)
+        fixed = self.line_leakage[k] + (self.line_leakage[k + 1] - self.line_leakage[k]) * f
+        off = self.line_leak_one[k] + (self.line_leak_one[k + 1] - self.line_leak_one[k]) * f
+        return fixed + (ROWS - count) * off
+
+    def crossing_point(self, units, count=CALIBRATION_COUNT):
         """Time at which the sink's saturation current falls to the column's,
         the vbp excursion left out."""
-        current = units * self.unit_current + self.leakage
-        return (self.ramp_start - self.sink_gate_for(current)) / self.ramp_slope
+        current = units * self.unit_current + self.column_leakage(count, self.line_hold)
+        return self.ramp_time_at(self.sink_gate_for(current))
 
-    def trip_time(self, units, step=0.25e-9, limit=20e-6):
-        """Detector output after the race start: the line charges as
-        C_sum dV/dt = units I_u(t) + I_leak - I_sink(V_ramp(t), V) from V = 0 to
+    def line_current(self, units, t, voltage, count=CALIBRATION_COUNT):
+        """Net current into the line and the capacitance it charges.
+
+        The sink's drain charge moves with both its terminals: the falling ramp
+        draws coupling * dV_ramp/dt out through the drain, and the drain's own
+        capacitance, large while the sink is in triode, adds to the line's."""
+        current, capacitance, coupling = self.grid.at(self.ramp(t), voltage)
+        net = (units * self.unit(t) + self.column_leakage(count, voltage) - current
+               + coupling * self.ramp_rate(t))
+        return net, self.bare_capacitance + capacitance
+
+    def trip_time(self, units, count=CALIBRATION_COUNT, step=0.25e-9):
+        """Detector output after the race start: the line charges from 0 V to
         V_trip, and the output follows its lead later."""
         voltage, t = 0.0, 0.0
         while voltage < self.trip:
-            current = units * self.unit(t) + self.leakage - self.sink(self.ramp(t), voltage)
-            voltage = max(voltage + current * step / self.line_capacitance, 0.0)
+            net, capacitance = self.line_current(units, t, voltage, count)
+            voltage = max(voltage + net * step / capacitance, 0.0)
             t += step
-            if t > limit:
-                raise ModelError(f"{units} units never trip within {limit * 1e6:g} us")
+            if t > self.ramp_time[-1]:
+                raise ModelError(f"{units:g} units do not trip within the simulated ramp")
         return t + self.detector_lead
 
     def crossing(self, count, code=MID_CODE):
-        return self.trip_time(count + code / TRIM_STEPS)
+        return self.trip_time(count + code / TRIM_STEPS, count)
 
-    def count_spacing(self, count=CALIBRATION_COUNT):
-        return self.crossing(count) - self.crossing(count + 1)
+    def count_spacing(self, count=CALIBRATION_COUNT, code=MID_CODE):
+        return self.crossing(count, code) - self.crossing(count + 1, code)
 
     # --------------------------------------------------------------------------
     # noise (estimate: ngspice has no periodic noise analysis)
@@ -320,17 +424,30 @@ class Treslide:
         total += self.noise_density(top) ** 2 / (2 * math.pi ** 2 * top)
         return math.sqrt(total)
 
-    def noise(self, count=CALIBRATION_COUNT):
-        """Line noise at the trip (V rms) and the jitter it gives, in counts."""
-        units = count + MID_CODE / TRIM_STEPS
-        trip = self.crossing(count) - self.detector_lead
+    def jitter(self, units):
+        """Line noise charge at the trip (C rms) and the trip jitter it gives (s)."""
+        trip = self.trip_time(units) - self.detector_lead
         window = trip - self.crossing_point(units)
+        if window <= 0:
+            raise ModelError(f"{units:g} units trip before their crossing point")
         charge = self.noise_charge(window)
-        excess = units * self.unit(trip) + self.leakage - self.sink(self.ramp(trip), self.trip)
+        excess, _ = self.line_current(units, trip, self.trip)
         if excess <= 0:
             raise ModelError("the line carries no excess current at its trip")
-        jitter = charge / excess
+        return charge, charge / excess
+
+    def noise(self, count=CALIBRATION_COUNT):
+        """Line noise at the trip (V rms) and the jitter it gives, in counts."""
+        charge, jitter = self.jitter(count + MID_CODE / TRIM_STEPS)
         return charge / self.line_capacitance, jitter / self.count_spacing(count)
+
+    def level_noise(self, units, step=1 / TRIM_STEPS):
+        """Trip jitter and the inhibit delay of a line at a level, in units."""
+        _, jitter = self.jitter(units)
+        per_unit = (self.trip_time(units - step / 2) - self.trip_time(units + step / 2)) / step
+        if per_unit <= 0:
+            raise ModelError(f"the trip must come sooner above {units:g} units")
+        return jitter / per_unit, self.inhibit_delay / per_unit
 
     # --------------------------------------------------------------------------
     # error rate after trim
@@ -375,3 +492,60 @@ class Treslide:
                     rate += w_top * w_runner * tail
             rates.append(rate)
         return rates
+
+    # --------------------------------------------------------------------------
+    # none and one against none (estimates)
+    # --------------------------------------------------------------------------
+    def decisions(self):
+        """Error rates of the none decision and of one count against none.
+
+        A column at count N reads (N + 1) + (r - 1)(N - 5) units after
+        calibration, r its sink against the reference's, so the gain term is
+        |N - 5| sigma(ln r) units. The units of the five calibration rows stay
+        in the trim, the column's and the reference's, and the search leaves
+        the column 0 to 1 LSB weak. Noise enters from both lines in the last
+        calibration race and in the decision race, where both lines are given
+        the noise of the one whose trip decides. The pattern's off switches
+        are the worst case: every row off, the losing side's cells holding
+        ones (one off switch each) and the winning side's zeros (two)."""
+        gain = math.sqrt(2) * self.sink_sigma
+        rows = math.sqrt(2 * CALIBRATION_COUNT) * self.unit_sigma
+        calibration, _ = self.level_noise(CALIBRATION_COUNT + MID_CODE / TRIM_STEPS)
+        reference = MID_CODE / TRIM_STEPS + HALF_UNIT
+        step = 1 / TRIM_STEPS
+        results = {}
+        for name, count in (("none", 0), ("one", 1)):
+            units = count + MID_CODE / TRIM_STEPS
+            if count == 0:
+                # the empty column must stay behind the reference
+                sense = -1
+                deciding = reference
+                leak = ROWS * self.leak_one - ROWS * self.leak_two
+            else:
+                # the active row of the reference holds a zero
+                sense = 1
+                deciding = units
+                leak = (ROWS - 1) * self.leak_two - ROWS * self.leak_one
+            noise, window = self.level_noise(deciding)
+            shift = leak / self.unit_current
+            terms = {
+                "gain": abs(count - CALIBRATION_COUNT) * gain,
+                "rows": rows,
+                "calibration_noise": math.sqrt(2) * calibration,
+                "race_noise": math.sqrt(2) * noise,
+            }
+            sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
+
+            # margin against the residual u, uniform on 0 to 1 LSB weak
+            def margin(u):
+                return sense * (units + shift - u - reference) - window
+
+            points = 201
+            rate = sum((0.5 if j in (0, points - 1) else 1.0)
+                       * normal_tail(margin(step * j / (points - 1)) / sigma)
+                       for j in range(points)) / (points - 1)
+            worst = min(margin(0.0), margin(step))
+            results[name] = dict(terms, gain_ln=gain, leak_shift=shift, sigma=sigma,
+                                 window=window, margin=worst, margin_sigma=worst / sigma,
+                                 rate=rate)
+        return results

@@ -7,7 +7,7 @@
 // input shares one vector and every output another.
 module treslide_cosim (
   input  logic [22:0] din,
-  output logic [53:0] dout
+  output logic [54:0] dout
 );
 
   treslide_ctrl ctrl (
@@ -17,18 +17,19 @@ module treslide_cosim (
     .rank      (din[19]),
     .x_in      (din[18:9]),
     .win       (din[8:0]),
-    .xb        (dout[53:44]),
-    .pre       (dout[43]),
-    .rst       (dout[42]),
-    .cal       (dout[41]),
-    .boost     (dout[40]),
-    .half      (dout[39]),
-    .trim      (dout[38:7]),
-    .cal_done  (dout[6]),
-    .cal_fail  (dout[5]),
-    .winner    (dout[4:2]),
-    .valid     (dout[1]),
-    .none      (dout[0])
+    .xb        (dout[54:45]),
+    .pre       (dout[44]),
+    .rst       (dout[43]),
+    .cal       (dout[42]),
+    .boost     (dout[41]),
+    .half      (dout[40]),
+    .trim      (dout[39:8]),
+    .cal_done  (dout[7]),
+    .cal_fail  (dout[6]),
+    .winner    (dout[5:3]),
+    .valid     (dout[2]),
+    .none      (dout[1]),
+    .fault     (dout[0])
   );
 
 endmodule

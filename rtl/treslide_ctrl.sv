@@ -21,11 +21,12 @@ module treslide_ctrl (
   output logic        cal_fail,
   output logic [2:0]  winner,
   output logic        valid,
-  output logic        none
+  output logic        none,
+  output logic        fault
 );
 
-  localparam logic [3:0] LastPhase    = 4'd9;
-  localparam logic [4:0] CalTimeout   = 5'd30;
+  localparam logic [2:0] LastPhase    = 3'd4;
+  localparam logic [5:0] CalTimeout   = 6'd40;
   localparam logic [3:0] MidCode      = 4'b1000;
   localparam logic [9:0] RowsOff      = 10'b11111_11111;
   localparam logic [9:0] CalibRows    = 10'b11111_00000;
@@ -46,21 +47,21 @@ module treslide_ctrl (
   // ---------------------------------------------------------------------------
   // Period counter
   // ---------------------------------------------------------------------------
-  logic [3:0] phase;
+  logic [2:0] phase;
   logic       precharge;
   logic       period_end;
 
   assign period_end = (phase == LastPhase);
 
-  // pre and rst come straight from this flop rather than from a decode of
-  // phase, which could glitch.
+  // One cycle of precharge and four of race. pre and rst come straight from
+  // this flop rather than from a decode of phase, which could glitch.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= '0;
       precharge <= 1'b1;
     end else begin
-      phase     <= period_end ? 4'd0 : phase + 4'd1;
-      precharge <= period_end || (phase < 4'd1);
+      phase     <= period_end ? 3'd0 : phase + 3'd1;
+      precharge <= period_end;
     end
   end
 
@@ -120,8 +121,8 @@ module treslide_ctrl (
   logic            cal_fail_next;
   logic [1:0]      trial_bit;
   logic [1:0]      trial_bit_next;
-  logic [4:0]      elapsed;
-  logic [4:0]      elapsed_next;
+  logic [5:0]      elapsed;
+  logic [5:0]      elapsed_next;
   logic            ref_seen;
   logic            ref_seen_next;
   logic [3:0]      trial_mask;
@@ -129,12 +130,13 @@ module treslide_ctrl (
   logic            calibration_step;
 
   assign trial_mask = 4'b0001 << trial_bit;
-  assign timed_out        = (elapsed == CalTimeout - 5'd1);
+  assign timed_out        = (elapsed >= CalTimeout - 6'd1);
   assign calibration_step = period_end && (cal || start_now);
 
-  // Decisions use win as latched at the end of the race. The SAR gets its own
-  // 30-period limit, counted from its first race, to avoid hanging on a
-  // reference that stops firing.
+  // Decisions use win as latched at the end of the race. One watchdog counts
+  // every calibration period from the start, ready test and search alike, and
+  // saturates, so a reference that stops firing part way still fails the
+  // calibration within the 40 periods allowed.
   always_comb begin
     code_next      = code;
     sar_next       = sar;
@@ -145,6 +147,9 @@ module treslide_ctrl (
     elapsed_next   = elapsed;
     ref_seen_next  = ref_seen;
 
+    if (cal && !timed_out)
+      elapsed_next = elapsed + 6'd1;
+
     if (start_now) begin
       // start
       code_next      = {8{MidCode}};
@@ -154,20 +159,19 @@ module treslide_ctrl (
       trial_bit_next = 2'd3;
       elapsed_next   = '0;
       ref_seen_next  = 1'b0;
+    end else if (cal && timed_out) begin
+      // watchdog
+      code_next     = {8{MidCode}};
+      sar_next      = 1'b0;
+      cal_next      = 1'b0;
+      cal_fail_next = 1'b1;
     end else if (cal && !sar) begin
       // ready test
-      elapsed_next  = elapsed + 5'd1;
       ref_seen_next = ref_fired;
-      if (ref_fired && ref_seen) begin
-        sar_next     = 1'b1;
-        elapsed_next = '0;
-      end else if (timed_out) begin
-        cal_next      = 1'b0;
-        cal_fail_next = 1'b1;
-      end
+      if (ref_fired && ref_seen)
+        sar_next = 1'b1;
     end else if (cal && ref_fired) begin
       // successive approximation
-      elapsed_next = elapsed + 5'd1;
       for (int column = 0; column < 8; column++) begin
         code_next[column] = (code[column] & ~trial_mask) | (trial_mask >> 1);
         if (!columns[column])
@@ -179,16 +183,8 @@ module treslide_ctrl (
         cal_next      = 1'b0;
         cal_done_next = 1'b1;
       end
-    end else if (cal && !timed_out) begin
-      // race repeated
-      elapsed_next = elapsed + 5'd1;
-    end else if (cal) begin
-      // no reference, search abandoned
-      code_next     = {8{MidCode}};
-      sar_next      = 1'b0;
-      cal_next      = 1'b0;
-      cal_fail_next = 1'b1;
     end
+    // a search race without the reference is repeated
   end
 
   logic calibration_clk;
@@ -272,10 +268,12 @@ module treslide_ctrl (
         fired_index = 3'(column);
   end
 
-  // Only a period that ran in normal mode is read out. none means that no
-  // column fired: the reference won, or nothing tripped within the race (the
-  // reference's 1.5 units trip late in the race, see doc/failures).
+  // Only a period that ran in normal mode is read out. none needs the
+  // reference to have fired, so a race in which nothing tripped (a dead bias
+  // or ramp) is a fault, not an empty input.
   logic readout_clk;
+  logic dead_race;
+  logic code_at_end;
 
   treslide_clock_gate readout_gate (
     .clk       (clk),
@@ -287,15 +285,28 @@ module treslide_ctrl (
   // release of rst_n on a clock edge must leave the read-out at its reset value.
   always_ff @(posedge readout_clk or negedge rst_n) begin
     if (!rst_n) begin
-      valid  <= 1'b0;
-      none   <= 1'b0;
-      winner <= '0;
+      valid     <= 1'b0;
+      none      <= 1'b0;
+      dead_race <= 1'b0;
+      winner    <= '0;
     end else if (cal_done) begin
-      valid <= single && !ref_fired;
-      none  <= (columns == 8'd0);
+      valid     <= single && !ref_fired;
+      none      <= ref_fired && (columns == 8'd0);
+      dead_race <= !ref_fired && (columns == 8'd0);
       if (single && !ref_fired)
         winner <= fired_index;
     end
   end
+
+  // A healthy column ends calibration well inside the trim range. A code at
+  // either end means one that always or never fired in the search.
+  always_comb begin
+    code_at_end = 1'b0;
+    for (int column = 0; column < 8; column++)
+      if (code[column] == 4'b0000 || code[column] == 4'b1111)
+        code_at_end = 1'b1;
+  end
+
+  assign fault = dead_race || (cal_done && code_at_end);
 
 endmodule

@@ -41,7 +41,8 @@ def test_race_known_answer():
     assert figures["cal_periods"] == pytest.approx(6.59)
     assert figures["idd_avg_ua"] == pytest.approx(0.65)
     assert figures["bias_ready_us"] == pytest.approx(42.0)
-    assert figures["winner_delay_us"] == pytest.approx(1.3)
+    assert figures["winner_delay_us"] == pytest.approx(8.1)
+    assert figures["latch_delay_us"] == pytest.approx(1.3)
     assert figures["lead_us"] == pytest.approx(0.46)
     assert figures["sum_at_rst_max_mv"] == pytest.approx(9.0)
     assert figures["vbp_rise_mv"] == pytest.approx(4.5)
@@ -59,7 +60,7 @@ def test_race_worst_in_both_orders():
     assert measure.race(values)["bias_ready_us"] == pytest.approx(32.0)
     values["r_trip6"], values["r_trip1"] = values["r_trip1"], values["r_trip6"]
     assert measure.race(values)["lead_us"] == pytest.approx(0.46)
-    values["r_sum0_at_rst"], values["r_sum7_at_rst"] = 0.009, 0.002
+    values["r_at_rst_sum0"], values["r_at_rst_sum7"] = 0.009, 0.002
     assert measure.race(values)["sum_at_rst_max_mv"] == pytest.approx(9.0)
 
 
@@ -79,6 +80,115 @@ def test_race_reference_or_logic_disagreeing_fail():
     values = race_values()
     values["r_valid"] = 0.0
     assert measure.race(values)["winner_ok"] == 0
+
+
+def test_race_fault_fails():
+    values = race_values()
+    values["r_fault"] = 1.2
+    assert measure.race(values)["winner_ok"] == 0
+
+
+def test_race_winner_delay_is_the_pins_not_the_latch():
+    values = race_values()
+    values["r_t_decided"], values["r_t_win_expected"] = 131.0e-6, 129.0e-6
+    figures = measure.race(values)
+    assert figures["winner_delay_us"] == pytest.approx(2.5)
+    assert figures["latch_delay_us"] == pytest.approx(0.5)
+    del values["r_t_decided"]
+    assert "winner_delay_us" not in measure.race(values)
+
+
+# idle race: every row off
+def test_idle_known_answer():
+    figures = measure.race(race_values())
+    assert figures["idle_none"] == 1
+    assert figures["idle_ref_tripped"] == 1
+    assert figures["idle_columns_tripped"] == 2
+    assert figures["idle_margin_us"] == pytest.approx(0.4)
+
+
+def test_idle_margin_takes_the_earliest_column_in_both_orders():
+    values = race_values()
+    values["r_idle_trip2"], values["r_idle_trip6"] = 83.7e-6, 82.9e-6
+    assert measure.race(values)["idle_margin_us"] == pytest.approx(-0.1)
+    values["r_idle_trip2"], values["r_idle_trip6"] = 82.9e-6, 83.7e-6
+    assert measure.race(values)["idle_margin_us"] == pytest.approx(-0.1)
+
+
+def test_idle_wrong_output_fails():
+    for name, level in [("r_idle_none", 0.0), ("r_idle_valid", 1.2), ("r_idle_fault", 1.2)]:
+        values = race_values()
+        values[name] = level
+        assert measure.race(values)["idle_none"] == 0, name
+
+
+def test_idle_nothing_tripped_has_no_margin():
+    values = race_values()
+    del values["r_idle_tripref"], values["r_idle_trip2"], values["r_idle_trip6"]
+    figures = measure.race(values)
+    assert figures["idle_ref_tripped"] == 0
+    assert figures["idle_columns_tripped"] == 0
+    assert "idle_margin_us" not in figures
+
+
+def test_idle_trips_after_the_race_are_not_counted():
+    values = race_values()
+    values["r_idle_trip2"] = 86.6e-6
+    figures = measure.race(values)
+    assert figures["idle_columns_tripped"] == 1
+    assert figures["idle_margin_us"] == pytest.approx(0.7)
+    values["r_idle_tripref"] = 84.6e-6
+    figures = measure.race(values)
+    assert figures["idle_ref_tripped"] == 0
+    assert "idle_margin_us" not in figures
+
+
+def test_idle_missing_logic_output_fails():
+    values = race_values()
+    del values["r_idle_fault"]
+    with pytest.raises(measure.MeasureError):
+        measure.race(values)
+
+
+# one active cell against an empty array
+def test_one_cell_known_answer():
+    figures = measure.race(race_values())
+    assert figures["one_ok"] == 1
+    assert figures["one_delay_us"] == pytest.approx(6.1)
+    assert figures["one_lead_us"] == pytest.approx(0.8)
+
+
+def test_one_cell_fails_on_any_wrong_output():
+    for name, level in [("r_one_win3", 0.0), ("r_one_win4", 1.2), ("r_one_winref", 1.2),
+                        ("r_one_valid", 0.0), ("r_one_none", 1.2), ("r_one_fault", 1.2),
+                        ("r_one_winner0", 0.0), ("r_one_winner2", 1.2)]:
+        values = race_values()
+        values[name] = level
+        assert measure.race(values)["one_ok"] == 0, name
+
+
+def test_one_cell_late_reference_gives_negative_lead():
+    values = race_values()
+    values["r_one_tripref"] = 102.1e-6
+    assert measure.race(values)["one_lead_us"] == pytest.approx(-0.5)
+
+
+def test_one_cell_reference_after_the_race_gives_no_lead():
+    values = race_values()
+    values["r_one_tripref"] = 106.6e-6
+    figures = measure.race(values)
+    assert figures["one_delay_us"] == pytest.approx(6.1)
+    assert "one_lead_us" not in figures
+
+
+def test_one_cell_never_tripped_has_no_delay():
+    values = race_values()
+    del values["r_one_trip"]
+    values["r_one_win3"] = 0.0
+    figures = measure.race(values)
+    assert figures["one_ok"] == 0
+    assert "one_delay_us" not in figures
+    assert "one_lead_us" not in figures
 
 
 def test_race_wrong_column_fails():
@@ -190,10 +300,7 @@ def column_values(win0_a, winref_a, win0_b, winref_b):
     values = {"r_vdd": 1.2, "r_win0_a": win0_a, "r_winref_a": winref_a, "r_win0_b": win0_b,
               "r_winref_b": winref_b, "r_ramp_early": 0.30, "r_ramp_late": 0.23,
               "r_t_early": 100.5e-6, "r_t_late": 104e-6,
-              "r_vbp_start": 0.9089, "r_vbp_max": 0.9197, "r_vbp_min": 0.9071,
-              "r_t_race_c": 107.5e-6, "r_t_one": 112.3e-6, "r_win0_c": 1.2, "r_winref_c": 0.0,
-              "r_valid_c": 1.2, "r_none_c": 0.0, "r_winner0_c": 0.0, "r_winner1_c": 0.0,
-              "r_winner2_c": 0.0}
+              "r_vbp_start": 0.9089, "r_vbp_max": 0.9197, "r_vbp_min": 0.9071}
     for k in range(4):
         values[f"r_trim{k}"] = 1.2 if k == 0 else 0.0
     return values
@@ -204,27 +311,8 @@ def test_column_known_answer():
     assert figures["rank_ok"] == 1
     assert figures["trim_code0"] == 8
     assert figures["slope_mv_us"] == pytest.approx(20.0)
-    assert figures["one_ok"] == 1
-    assert figures["one_delay_us"] == pytest.approx(4.8)
     assert figures["vbp_rise_mv"] == pytest.approx(10.8)
     assert figures["vbp_fall_mv"] == pytest.approx(1.8)
-
-
-def test_column_one_against_none_fails_on_any_wrong_output():
-    for name, level in [("r_win0_c", 0.0), ("r_winref_c", 1.2), ("r_valid_c", 0.0),
-                        ("r_none_c", 1.2), ("r_winner0_c", 1.2), ("r_winner2_c", 1.2)]:
-        values = column_values(0.0, 1.2, 1.2, 0.0)
-        values[name] = level
-        assert measure.column(values)["one_ok"] == 0, name
-
-
-def test_column_one_never_tripped_has_no_delay():
-    values = column_values(0.0, 1.2, 1.2, 0.0)
-    del values["r_t_one"]
-    values["r_win0_c"] = 0.0
-    figures = measure.column(values)
-    assert figures["one_ok"] == 0
-    assert "one_delay_us" not in figures
 
 
 def test_column_missing_bias_sample_fails():

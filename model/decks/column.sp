@@ -1,6 +1,6 @@
-treslide model: one column at count 5 against the loaded ramp
+treslide model: one column against the loaded ramp
 * ==============================================================================
-* column.sp   transistor crossing time at count 5, mid-code trim
+* column.sp   transistor crossing time of one column, mid-code trim
 * ==============================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -8,11 +8,11 @@ treslide model: one column at count 5 against the loaded ramp
 .include @DECKS@/fixture.spice
 
 * ------------------------------------------------------------------------------
-* column under test: all weights 1, rows 0 to 4 active, trim code 8
+* column under test: all weights 1, trim code 8
 * ------------------------------------------------------------------------------
 XC0       vdda 0 vbp ramp pre rst inh drv sum0 win0 det0 high low low low high low
 +         wl wl wl wl wl wl wl wl wl wl
-+         low low low low low high high high high high  treslide_column
++         @ROWS@  treslide_column
 
 * ------------------------------------------------------------------------------
 * eight stand-in columns, the reference among them
@@ -27,12 +27,12 @@ Xload7    vdda      vbp       ramp      stand_in
 Xload8    vdda      vbp       ramp      stand_in
 
 * ------------------------------------------------------------------------------
-* run to 4 us into the race
+* run until the detector has tripped
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(vdda) v(pre) v(det0) v(win0) v(sum0) v(ramp) v(vbp)
-tran 10n 6u
+tran 10n @STOP@
 meas tran vdd_run find v(vdda) at=1u
 let vh = vdd_run/2
 meas tran t_race when v(pre)=$&vh fall=1
@@ -40,7 +40,7 @@ meas tran t_det when v(det0)=$&vh rise=1
 meas tran t_win when v(win0)=$&vh rise=1
 let crossing = t_det - t_race
 echo "column_crossing_s = $&crossing"
-wrdata column_race.txt v(ramp) v(sum0) v(det0)
+wrdata @RUN@_race.txt v(ramp) v(sum0) v(det0)
 rusage all
 .endc
 .end

@@ -8,8 +8,14 @@ treslide model: ramp and unit bias line loaded by nine columns
 .include @DECKS@/fixture.spice
 
 * ------------------------------------------------------------------------------
-* nine stand-in columns, the reference among them
+* the drawn column at count 5 and eight stand-ins, the reference among them
 * ------------------------------------------------------------------------------
+* The drawn column is one of the loads, as in the column runs, because its line
+* jumps by about 40 mV as rst falls and kicks the ramp up through its sink,
+* which the stand-ins do not.
+XC0       vdda 0 vbp ramp pre rst inh drv sum0 win0 det0 high low low low high low
++         wl wl wl wl wl wl wl wl wl wl
++         low low low low low high high high high high  treslide_column
 Xload1    vdda      vbp       ramp      stand_in
 Xload2    vdda      vbp       ramp      stand_in
 Xload3    vdda      vbp       ramp      stand_in
@@ -18,27 +24,20 @@ Xload5    vdda      vbp       ramp      stand_in
 Xload6    vdda      vbp       ramp      stand_in
 Xload7    vdda      vbp       ramp      stand_in
 Xload8    vdda      vbp       ramp      stand_in
-Xload9    vdda      vbp       ramp      stand_in
 
 * ------------------------------------------------------------------------------
-* run: one race of 6 us
+* run: one race of 12 us
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdda) v(ramp) v(vbp) v(pre) v(xramp.rep) v(xload1.line)
-tran 10n 8u
+save v(vdda) v(ramp) v(vbp) v(pre) v(xramp.rep)
+tran 10n 14u
 meas tran vdd_run find v(vdda) at=1u
 let vh = vdd_run/2
 meas tran t_race when v(pre)=$&vh fall=1
 meas tran replica_v find v(xramp.rep) at=1.99u
-
-* The ramp is fitted until the stand-in lines leave their sinks' triode
-* region, because the sink gates then load the ramp less and it falls faster.
-meas tran t_load when v(xload1.line)=0.1 rise=1
-let fit_end = t_load - t_race
-echo "ramp_fit_end_s = $&fit_end"
 
 linearize v(ramp) v(vbp)
 wrdata ramp_race.txt v(ramp) v(vbp)

@@ -35,7 +35,7 @@ Vhigh     high_src  0         {vdd}
 Rhigh     high_src  high      1k
 Vlow      low_src   0         0
 Rlow      low_src   low       1k
-Vramp     ramp_src  0         pwl(0 0 3u 0 3.01u @V_DETECT@)
+Vramp     ramp_src  0         pwl(0 @V_RAMP_OFF@ 3u @V_RAMP_OFF@ 3.01u @V_DETECT@)
 Rramp     ramp_src  ramp      1k
 
 * ------------------------------------------------------------------------------

@@ -6,13 +6,14 @@ treslide_ctrl through d_cosim, calibration and one read-out
 .options reltol=1e-4 abstol=1e-15 method=gear
 
 * stimulus
-* The clock rises at 0.5 us, 1.5 us and so on. Reset lets go at 3 us, so periods
+* The clock rises at 0.5 us, 2.5 us and so on. Reset lets go at 3 us, so periods
 * start at 12.5 us and every 10 us after. Column 3 always beats the reference
-* during calibration and ends at code 0000, every other column ends at 1111.
-* At 85 us the race turns into a single win for column 5 and row 3 is driven.
-vclk      clk_a      0  pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+* during calibration and ends at code 0000, every other column ends at 1111, so
+* fault rises with cal_done. At 85 us the race turns into a single win for
+* column 5 and row 3 is driven.
+vclk      clk_a      0  pulse(0 {vdd} 0.5u 1n 1n 1u 2u)
 vrst      rst_n_a    0  pwl(0 0 3u 0 3.001u {vdd})
-vstart    start_a    0  pwl(0 0 15u 0 15.001u {vdd} 16.2u {vdd} 16.201u 0)
+vstart    start_a    0  pwl(0 0 15u 0 15.001u {vdd} 19.2u {vdd} 19.201u 0)
 vlow      low_a      0  0
 vref      ref_a      0  pwl(0 {vdd} 85u {vdd} 85.001u 0)
 vcolumn3  column3_a  0  pwl(0 {vdd} 85u {vdd} 85.001u 0)
@@ -32,21 +33,21 @@ adut [clk rst_n cal_start low
 +     trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16
 +     trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8
 +     trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+     cal_done cal_fail winner2 winner1 winner0 valid none]
++     cal_done cal_fail winner2 winner1 winner0 valid none fault]
 +    ctrl
 .model ctrl d_cosim simulation="build/cosim/treslide_cosim.so"
 
 * read-back
 aleave [pre cal boost cal_done cal_fail xb3 xb2 trim0 trim1 trim2 trim3
-+       trim12 trim13 trim14 trim15 winner2 winner1 winner0 valid none]
++       trim12 trim13 trim14 trim15 winner2 winner1 winner0 valid none fault]
 +      [pre_a cal_a boost_a cal_done_a cal_fail_a xb3_a xb2_a t0_a t1_a t2_a t3_a
-+       t12_a t13_a t14_a t15_a winner2_a winner1_a winner0_a valid_a none_a]
++       t12_a t13_a t14_a t15_a winner2_a winner1_a winner0_a valid_a none_a fault_a]
 +      to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd}
 
 .save v(pre_a) v(cal_a) v(boost_a) v(cal_done_a) v(cal_fail_a) v(xb3_a) v(xb2_a)
 +     v(t0_a) v(t1_a) v(t2_a) v(t3_a) v(t12_a) v(t13_a) v(t14_a) v(t15_a)
-+     v(winner2_a) v(winner1_a) v(winner0_a) v(valid_a) v(none_a)
++     v(winner2_a) v(winner1_a) v(winner0_a) v(valid_a) v(none_a) v(fault_a)
 
 .tran 0.1u 100u
 
@@ -80,6 +81,8 @@ aleave [pre cal boost cal_done cal_fail xb3 xb2 trim0 trim1 trim2 trim3
 .meas tran winner     param='(4*w2 + 2*w1 + w0) / vdd'
 .meas tran valid_end  find v(valid_a) at=95u
 .meas tran none_end   find v(none_a)  at=95u
+.meas tran fault_rise when v(fault_a)={vdd/2} rise=1
+.meas tran fault_end  find v(fault_a) at=95u
 .meas tran xb3_fall   when v(xb3_a)={vdd/2} fall=2
 .meas tran xb2_end    find v(xb2_a) at=95u
 

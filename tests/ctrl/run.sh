@@ -77,7 +77,7 @@ if [ -f build/cosim/treslide_cosim.so ]; then
 pre_period      10e-6    20e-9
 pre_high        2e-6     20e-9
 cal_rise        22.5e-6  50e-9
-boost_high      1e-6     20e-9
+boost_high      2e-6     20e-9
 cal_done_rise   82.5e-6  50e-9
 cal_fall        82.5e-6  50e-9
 cal_fail_end    0        0.1
@@ -86,6 +86,8 @@ code3           0        0.1
 winner          5        0.1
 valid_end       1.2      0.1
 none_end        0        0.1
+fault_rise      82.5e-6  50e-9
+fault_end       1.2      0.1
 xb3_fall        92.5e-6  50e-9
 xb2_end         1.2      0.1
 TABLE

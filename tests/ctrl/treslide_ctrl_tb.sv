@@ -5,8 +5,8 @@
 
 module treslide_ctrl_tb;
 
-  localparam time        ClockPeriod = 1000;
-  localparam int         Phases      = 10;
+  localparam time        ClockPeriod = 2000;
+  localparam int         Phases      = 5;
   localparam logic [9:0] RowsOff     = 10'b11111_11111;
   localparam logic [9:0] CalibRows   = 10'b11111_00000;
 
@@ -28,6 +28,7 @@ module treslide_ctrl_tb;
   logic [2:0]  winner;
   logic        valid;
   logic        none;
+  logic        fault;
 
   treslide_ctrl dut (.*);
 
@@ -64,8 +65,9 @@ module treslide_ctrl_tb;
   // Column model
   // ---------------------------------------------------------------------------
   // Column c carries offset[c] trim steps more than the reference, which sits
-  // at mid-code, so it fires when offset[c] + code > 8.
-  int offset [8] = '{0, 3, -2, 9, -8, 1, -5, 6};
+  // at mid-code, so it fires when offset[c] + code > 8. Every column trims to
+  // a code inside the range.
+  int offset [8] = '{0, 3, -2, 7, -6, 1, -5, 6};
   int expected_code [8];
 
   bit         model_on = 1'b1;
@@ -88,7 +90,7 @@ module treslide_ctrl_tb;
   always @(negedge clk) begin
     if (pre)
       win <= '0;
-    else if (expected_phase == 6)
+    else if (expected_phase == 3)
       win <= model_on ? race(trim) : forced_win;
   end
 
@@ -112,23 +114,23 @@ module treslide_ctrl_tb;
     last_edge = $time;
 
   // outputs move on clock edges only
-  always @(xb, pre, rst, cal, boost, half, trim, cal_done, cal_fail, winner, valid, none)
+  always @(xb, pre, rst, cal, boost, half, trim, cal_done, cal_fail, winner, valid, none, fault)
     if (rst_n && $time != last_edge)
       late_change = 1'b1;
 
   // slow outputs move at period start only
-  logic [50:0] slow_previous;
+  logic [51:0] slow_previous;
   always @(negedge clk) begin
     if (rst_n) begin
-      if ({xb, cal, half, trim, cal_done, cal_fail, winner, valid, none} != slow_previous
+      if ({xb, cal, half, trim, cal_done, cal_fail, winner, valid, none, fault} != slow_previous
           && expected_phase != 0)
         off_phase_change = 1'b1;
-      if (pre !== (expected_phase < 2) || rst !== pre)
+      if (pre !== (expected_phase == 0) || rst !== pre)
         pre_error = 1'b1;
       if (boost)
         boost_cycles++;
     end
-    slow_previous = {xb, cal, half, trim, cal_done, cal_fail, winner, valid, none};
+    slow_previous = {xb, cal, half, trim, cal_done, cal_fail, winner, valid, none, fault};
   end
 
   // ---------------------------------------------------------------------------
@@ -168,7 +170,7 @@ module treslide_ctrl_tb;
     #(3.5 * ClockPeriod);
     check(pre && rst && xb == RowsOff && !cal && !boost && !half, "reset controls");
     check(all_mid(trim), "reset trim mid-code");
-    check(!cal_done && !cal_fail && winner == 0 && !valid && !none, "reset status");
+    check(!cal_done && !cal_fail && winner == 0 && !valid && !none && !fault, "reset status");
     rst_n = 1'b1;
 
     // idle periods
@@ -188,8 +190,8 @@ module treslide_ctrl_tb;
     check(!boost, "boost drops after one cycle");
     wait (cal_fail);
     @(negedge clk);
-    check(period_starts - start_period == 30, "fail after 30 periods");
-    check(cal_periods == 30, "30 calibration periods");
+    check(period_starts - start_period == 40, "fail after 40 periods");
+    check(cal_periods == 40, "40 calibration periods");
     check(!cal && !cal_done && xb == RowsOff && all_mid(trim), "idle after fail");
     wait_periods(3);
     check(!cal && cal_fail, "stays idle after fail");
@@ -198,7 +200,7 @@ module treslide_ctrl_tb;
     // calibration from a held level, one race lost by the reference
     ref_low = 1'b0;
     cal_periods = 0;
-    wait_phase(7);
+    wait_phase(2);
     cal_start = 1'b1;
     wait_phase(0);
     check(boost && cal && !cal_fail, "restart clears fail");
@@ -215,8 +217,7 @@ module treslide_ctrl_tb;
     check(cal_periods == 7, "seven calibration periods");
     check(!cal && !cal_fail && boost_cycles == 2, "calibration end");
     check(codes_expected(trim), "SAR codes");
-    check(code_of(trim, 3) == 4'b0000, "strong column trimmed to 0000");
-    check(code_of(trim, 4) == 4'b1111, "weak column trimmed to 1111");
+    check(!fault, "no fault with every code inside the range");
     for (int column = 0; column < 8; column++)
       if (code_of(trim, column) != 4'(expected_code[column]))
         $display("column %0d code %b expected %b", column, code_of(trim, column),
@@ -226,10 +227,10 @@ module treslide_ctrl_tb;
 
     // rows and strap
     model_on = 1'b0;
-    wait_phase(4);
+    wait_phase(2);
     x_in = 10'b10_0110_0101;
     rank = 1'b1;
-    wait_phase(9);
+    wait_phase(4);
     check(xb == RowsOff && half, "rows held until period start");
     wait_phase(0);
     check(xb == ~10'b10_0110_0101 && !half, "rows loaded at period start");
@@ -237,22 +238,22 @@ module treslide_ctrl_tb;
     // read-out
     forced_win = 9'b0_0010_0000;
     wait_periods(2);
-    check(valid && !none && winner == 3'd5, "single winner");
+    check(valid && !none && !fault && winner == 3'd5, "single winner");
     forced_win = 9'b0_0100_0100;
     wait_periods(1);
-    check(!valid && !none && winner == 3'd5, "two winners");
+    check(!valid && !none && !fault && winner == 3'd5, "two winners");
     forced_win = 9'b1_0000_0000;
     wait_periods(1);
-    check(!valid && none && winner == 3'd5, "reference only");
+    check(!valid && none && !fault && winner == 3'd5, "reference only");
     forced_win = 9'b1_0000_1000;
     wait_periods(1);
-    check(!valid && !none, "winner with reference");
+    check(!valid && !none && !fault, "winner with reference");
     forced_win = 9'b0_0000_0000;
     wait_periods(1);
-    check(!valid && none, "nothing fired");
+    check(!valid && !none && fault, "nothing fired");
     forced_win = 9'b0_0000_0001;
     wait_periods(1);
-    check(valid && !none && winner == 3'd0, "winner column 0");
+    check(valid && !none && !fault && winner == 3'd0, "winner column 0");
 
     // start ignored once calibrated
     wait_phase(2);
@@ -269,7 +270,7 @@ module treslide_ctrl_tb;
     rst_n = 1'b1;
     model_on = 1'b1;
     cal_periods = 0;
-    wait_phase(3);
+    wait_phase(1);
     cal_start = 1'b1;
     @(negedge clk);
     cal_start = 1'b0;
@@ -279,7 +280,7 @@ module treslide_ctrl_tb;
     wait (cal_fail);
     @(negedge clk);
     ref_low = 1'b0;
-    check(cal_periods == 32, "search abandoned after 30 periods");
+    check(cal_periods == 40, "search abandoned by the 40-period watchdog");
     check(!cal && !cal_done && all_mid(trim) && xb == RowsOff, "idle after abandoned search");
 
     check(!pre_error, "pre and rst timing");

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh   Logic bench and reset test of treslide_ctrl
+# run.sh   Logic bench and reset tests of treslide_ctrl
 # ==============================================================================
 # Exits non-zero when a tool fails or a figure is missing, and with
 # --require-pass also when a failure or an unknown output is counted.
@@ -17,8 +17,8 @@ case "${1:-}" in
 esac
 
 out=${SIGNOFF_DIR:-build/logic}
-rm -rf "$out/verilator" "$out/icarus"
-mkdir -p "$out/verilator" "$out/icarus"
+rm -rf "$out/verilator" "$out/icarus" "$out/gates"
+mkdir -p "$out/verilator" "$out/icarus" "$out/gates"
 
 rtl="rtl/treslide_ctrl.sv rtl/treslide_clock_gate.sv"
 status=0
@@ -62,28 +62,87 @@ else
 fi
 
 # ------------------------------------------------------------------------------
-# Reset test, Icarus
+# Gate-level netlist, Yosys
 # ------------------------------------------------------------------------------
-reset_log=$out/icarus/reset_tb.log
-if ! iverilog -g2012 -Wall -o "$out/icarus/reset_tb.vvp" tests/logic/treslide_reset_tb.sv $rtl \
-     > "$out/icarus/build.log" 2>&1; then
-  cat "$out/icarus/build.log" >&2
-  broken "iverilog failed"
-elif ! timeout 300 vvp -n "$out/icarus/reset_tb.vvp" > "$reset_log" 2>&1; then
-  tail -n 20 "$reset_log" >&2
-  broken "reset test stopped"
+# RTL if statements take an unknown condition as false, which hides a register
+# without reset. The netlist mapped to the kit's cells and simulated with the
+# kit's own cell models does not.
+kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell
+liberty=$kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+cell_models="$kit/verilog/sg13g2_stdcell.v $kit/verilog/sg13g2_udp.v"
+netlist=$out/gates/treslide_ctrl.v
+
+if ! timeout 600 yosys -q -l "$out/gates/yosys.log" -p "
+     read_liberty -lib $liberty
+     read_verilog -sv $rtl
+     synth -flatten -top treslide_ctrl
+     dfflibmap -liberty $liberty
+     abc -liberty $liberty
+     hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+     delete t:\$scopeinfo
+     opt_clean
+     select -assert-none t:* t:sg13g2_* %d
+     write_verilog -noattr $netlist" > /dev/null 2>&1; then
+  tail -n 20 "$out/gates/yosys.log" >&2
+  broken "yosys synthesis failed"
+  rm -f "$netlist"
+elif ! grep -q 'sg13g2_dfrbp' "$netlist" 2> /dev/null; then
+  broken "the netlist holds no kit flip-flop"
+  rm -f "$netlist"
 fi
 
-grep '^unknown output' "$reset_log" 2> /dev/null
-samples=$(figure "$reset_log" reset_samples 2> /dev/null)
-unknown=$(figure "$reset_log" reset_unknown_outputs 2> /dev/null)
-if [ -z "$samples" ] || [ "$samples" -eq 0 ]; then
-  broken "reset test took no samples"
-elif [ -z "$unknown" ]; then
-  broken "reset test printed no count of unknown outputs"
-else
-  echo "reset_samples = $samples"
+# ------------------------------------------------------------------------------
+# Reset test, Icarus, RTL and gates
+# ------------------------------------------------------------------------------
+# reset_test NAME SOURCE... sets unknown_NAME, or reports the run broken.
+reset_test() {
+  local name=$1 log=$out/icarus/reset_$1.log samples unknown
+  shift
+  if ! iverilog -g2012 -Wall -o "$out/icarus/reset_$name.vvp" tests/logic/treslide_reset_tb.sv "$@" \
+       > "$out/icarus/build_$name.log" 2>&1; then
+    tail -n 20 "$out/icarus/build_$name.log" >&2
+    broken "iverilog failed on the $name reset test"
+    return
+  fi
+  if ! timeout 300 vvp -n "$out/icarus/reset_$name.vvp" "+trace=$out/icarus/trace_$name.txt" \
+       > "$log" 2>&1; then
+    tail -n 20 "$log" >&2
+    broken "$name reset test stopped"
+    return
+  fi
+
+  grep '^unknown output' "$log" | sed "s/^/$name: /"
+  samples=$(figure "$log" reset_samples)
+  unknown=$(figure "$log" reset_unknown_outputs)
+  if [ -z "$samples" ] || [ "$samples" -eq 0 ]; then
+    broken "$name reset test took no samples"
+  elif [ -z "$unknown" ]; then
+    broken "$name reset test printed no count of unknown outputs"
+  else
+    echo "reset_samples_$name = $samples"
+    echo "reset_unknown_outputs_$name = $unknown"
+    printf -v "unknown_$name" '%s' "$unknown"
+  fi
+}
+
+unknown_rtl=""
+unknown_gates=""
+reset_test rtl $rtl
+if [ -s "$netlist" ]; then
+  reset_test gates "$netlist" $cell_models
+fi
+
+# A netlist that simulates cleanly must also give the RTL's outputs.
+if [ "$unknown_gates" = 0 ] && ! cmp -s "$out/icarus/trace_rtl.txt" "$out/icarus/trace_gates.txt"; then
+  broken "gate-level outputs differ from the RTL's in the reset test"
+fi
+
+unknown=""
+if [ -n "$unknown_rtl" ] && [ -n "$unknown_gates" ]; then
+  unknown=$((unknown_rtl + unknown_gates))
   echo "reset_unknown_outputs = $unknown"
+else
+  broken "no count of unknown outputs from both reset tests"
 fi
 
 if [ "$status" -eq 0 ] && [ "$require_pass" -eq 1 ] && { [ "$failures" -ne 0 ] || [ "$unknown" -ne 0 ]; }; then

@@ -5,8 +5,8 @@
 
 module treslide_logic_tb;
 
-  localparam time        ClockPeriod = 1000;
-  localparam int         Phases      = 10;
+  localparam time        ClockPeriod = 2000;
+  localparam int         Phases      = 5;
   localparam logic [9:0] RowsOff     = 10'b11111_11111;
   localparam logic [9:0] CalibRows   = 10'b11111_00000;
   localparam logic [9:0] AllRows     = 10'b11111_11111;
@@ -30,6 +30,7 @@ module treslide_logic_tb;
   logic [2:0]  winner;
   logic        valid;
   logic        none;
+  logic        fault;
 
   treslide_ctrl dut (.*);
 
@@ -64,14 +65,17 @@ module treslide_logic_tb;
 
   // Offsets keep 0.4 step or more away from a decision, which is 12 ns or
   // more against the reference at count 5. Columns 1 and 6 are equal, so the
-  // two tie in normal mode when their counts are equal.
-  real offset [8] = '{0.5, 3.4, -2.6, 9.3, -8.5, -5.5, 3.4, 6.4};
+  // two tie in normal mode when their counts are equal. Every code ends inside
+  // the trim range, so fault stays low unless a column is stuck.
+  real offset [8] = '{0.5, 3.4, -2.6, 5.6, -6.5, -5.5, 3.4, 6.4};
   int  expected_code [8];
 
   logic [9:0] weight [9];
   bit         reference_dead = 1'b0;
   bit         array_silent = 1'b0;
   bit         reference_plan [$];    // calibration races, fired or silent
+  logic [7:0] stuck_fired = '0;      // trip at once in every race
+  logic [7:0] stuck_silent = '0;     // never trip
   int         race_number = 0;
 
   function automatic logic [3:0] code_of(input logic [31:0] pins, input int column);
@@ -118,8 +122,18 @@ module treslide_logic_tb;
               : !reference_dead && !array_silent;
     drives[8] = 1'b1;
 
+    // stuck columns, a stuck-fired one trips 50 ns into the race
+    for (int column = 0; column < 8; column++) begin
+      if (stuck_silent[column])
+        alive[column] = 1'b0;
+      if (stuck_fired[column])
+        alive[column] = 1'b1;
+    end
+
     for (int column = 0; column < 9; column++) begin
       trip[column] = alive[column] ? trip_time(units[column]) : 1.0e9;
+      if (column < 8 && stuck_fired[column])
+        trip[column] = 50.0;
       if (drives[column] && trip[column] + InhibitDelay < inhibit)
         inhibit = trip[column] + InhibitDelay;
     end
@@ -165,29 +179,36 @@ module treslide_logic_tb;
     end
   end
 
-  always @(posedge clk)
+  // The latches as read at the period's last edge, before precharge clears
+  // them.
+  logic [8:0] last_race = '0;
+
+  always @(posedge clk) begin
     last_edge = $time;
+    if (rst_n && expected_phase == Phases - 1)
+      last_race = win;
+  end
 
   // outputs move on rising clock edges only
-  always @(xb, pre, rst, cal, boost, half, trim, cal_done, cal_fail, winner, valid, none)
+  always @(xb, pre, rst, cal, boost, half, trim, cal_done, cal_fail, winner, valid, none, fault)
     if (rst_n && $time != last_edge)
       late_changes++;
 
   // everything but pre, rst and boost moves at a period start only
-  logic [50:0] slow_previous;
+  logic [51:0] slow_previous;
   always @(negedge clk) begin
     if (rst_n) begin
-      if ({xb, cal, half, trim, cal_done, cal_fail, winner, valid, none} != slow_previous
+      if ({xb, cal, half, trim, cal_done, cal_fail, winner, valid, none, fault} != slow_previous
           && expected_phase != 0) begin
         off_phase_changes++;
         $display("FAIL output change in phase %0d at %0t", expected_phase, $time);
       end
-      if (pre !== (expected_phase < 2) || rst !== pre)
+      if (pre !== (expected_phase == 0) || rst !== pre)
         pre_errors++;
       if (boost)
         boost_cycles++;
     end
-    slow_previous = {xb, cal, half, trim, cal_done, cal_fail, winner, valid, none};
+    slow_previous = {xb, cal, half, trim, cal_done, cal_fail, winner, valid, none, fault};
   end
 
   // gated clock edges
@@ -246,7 +267,7 @@ module treslide_logic_tb;
 
   function automatic bit reset_outputs();
     return xb == RowsOff && pre && rst && !cal && !boost && !half && trim == {8{4'b0001}}
-        && !cal_done && !cal_fail && winner == 3'd0 && !valid && !none;
+        && !cal_done && !cal_fail && winner == 3'd0 && !valid && !none && !fault;
   endfunction
 
   task automatic report_codes();
@@ -258,13 +279,14 @@ module treslide_logic_tb;
 
   // A normal calibration: two ready races and four successive approximation
   // races.
-  task automatic calibrate(input string name, input int periods);
+  task automatic calibrate(input string name, input int periods, input bit expect_fault);
     cal_periods = 0;
     write_weights(AllRows, AllRows);
     request_calibration();
-    wait_calibration_end(40);
+    wait_calibration_end(50);
     @(negedge clk);
     check(cal_done && !cal_fail && !cal, {name, ": calibration done"});
+    check(fault == expect_fault, $sformatf("%s: fault %b, expected %b", name, fault, expect_fault));
     check(cal_periods == periods, $sformatf("%s: %0d calibration periods, expected %0d",
                                             name, cal_periods, periods));
     check(codes_expected(), {name, ": every column at its code"});
@@ -309,11 +331,18 @@ module treslide_logic_tb;
   endtask
 
   task automatic read_out(input string name, input bit expect_valid, input bit expect_none,
-                          input int expect_winner);
+                          input int expect_winner, input bit expect_fault = 1'b0);
     wait_periods(2);
-    check(valid == expect_valid && none == expect_none && winner == 3'(expect_winner),
-          $sformatf("%s: valid %b none %b winner %0d, expected %b %b %0d", name, valid, none,
-                    winner, expect_valid, expect_none, expect_winner));
+    check(valid == expect_valid && none == expect_none && winner == 3'(expect_winner)
+          && fault == expect_fault,
+          $sformatf("%s: valid %b none %b winner %0d fault %b, expected %b %b %0d %b", name,
+                    valid, none, winner, fault, expect_valid, expect_none, expect_winner,
+                    expect_fault));
+  endtask
+
+  task automatic check_race(input string name, input logic [8:0] expected);
+    check(last_race == expected, $sformatf("%s: latches %b, expected %b", name, last_race,
+                                           expected));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -324,15 +353,21 @@ module treslide_logic_tb;
   int          last_winner;
   logic [31:0] before_repeat;
 
+  function automatic int trimmed_code(input int column);
+    int code = $rtoi($floor(8.0 - offset[column]));
+    return (code < 0) ? 0 : (code > 15) ? 15 : code;
+  endfunction
+
+  task automatic pulse_reset();
+    rst_n = 1'b0;
+    #(ClockPeriod);
+    rst_n = 1'b1;
+  endtask
+
   initial begin
     $timeformat(-9, 0, " ns", 0);
-    for (int column = 0; column < 8; column++) begin
-      expected_code[column] = $rtoi($floor(8.0 - offset[column]));
-      if (expected_code[column] < 0)
-        expected_code[column] = 0;
-      if (expected_code[column] > 15)
-        expected_code[column] = 15;
-    end
+    for (int column = 0; column < 8; column++)
+      expected_code[column] = trimmed_code(column);
     write_weights('0, '0);
 
     // reset held from time zero
@@ -357,12 +392,13 @@ module treslide_logic_tb;
     wait_periods(3);
     check(code_of(trim, 3) == 4'b0100 && code_of(trim, 4) == 4'b1100,
           "strong column clears the MSB, weak column keeps it");
-    wait_calibration_end(40);
+    wait_calibration_end(50);
     @(negedge clk);
     check(cal_done && !cal_fail && !cal, "calibration done");
     check(cal_periods == 6, $sformatf("%0d calibration periods, expected 6", cal_periods));
     check(codes_expected(), "every column at its code");
     report_codes();
+    check(!fault, "no fault after a healthy calibration");
     check(calibration_edges - edges_before[1] == 7,
           $sformatf("%0d calibration clock edges, expected 7", calibration_edges - edges_before[1]));
     check(readout_edges == edges_before[3] && !valid && !none && winner == 3'd0,
@@ -392,25 +428,29 @@ module treslide_logic_tb;
     weight[1] = 10'b00000_11110;
     weight[6] = 10'b00000_01111;
     read_out("tie", 1'b0, 1'b0, last_winner);
+    check_race("tie", 9'b0_0100_0010);
 
-    // empty array, the reference wins
+    // empty array, the reference alone fires
     wait_phase(4);
     write_weights('0, '0);
-    read_out("empty array", 1'b0, 1'b1, last_winner);
+    read_out("reference alone", 1'b0, 1'b1, last_winner);
+    check_race("reference alone", 9'b1_0000_0000);
 
     // rows off
     wait_phase(4);
     write_weights(AllRows, '0);
     x_in = '0;
     read_out("rows off", 1'b0, 1'b1, last_winner);
+    check_race("rows off", 9'b1_0000_0000);
 
     // nothing trips within the race
     wait_phase(4);
     array_silent = 1'b1;
-    read_out("silent array", 1'b0, 1'b1, last_winner);
+    read_out("silent array", 1'b0, 1'b0, last_winner, 1'b1);
+    check_race("silent array", '0);
     array_silent = 1'b0;
 
-    // one active cell against an empty array
+    // one active cell against an empty array, fault cleared
     wait_phase(4);
     write_weights('0, '0);
     weight[2] = 10'b00010_00000;
@@ -436,7 +476,7 @@ module treslide_logic_tb;
     wait_phase(4);
     random_pattern();
     wait_phase(0);
-    wait_phase(7);
+    wait_phase(3);
     check(win != '0, "race under way before reset");
     #(ClockPeriod / 4);
     rst_n = 1'b0;
@@ -453,16 +493,14 @@ module treslide_logic_tb;
 
     // ready test repeated while the reference is silent
     reference_plan = '{0, 0};
-    calibrate("two silent ready races", 8);
+    calibrate("two silent ready races", 8, 1'b0);
 
     // reset in the middle of a calibration race
-    rst_n = 1'b0;
-    #(ClockPeriod);
-    rst_n = 1'b1;
+    pulse_reset();
     write_weights(AllRows, AllRows);
     request_calibration();
     wait_periods(4);
-    wait_phase(6);
+    wait_phase(3);
     check(cal && trim != {8{4'b0001}}, "search under way before reset");
     rst_n = 1'b0;
     #1;
@@ -482,7 +520,7 @@ module treslide_logic_tb;
     before_repeat = trim;
     wait_periods(1);
     check(trim == before_repeat, "race without the reference repeated");
-    wait_calibration_end(40);
+    wait_calibration_end(50);
     @(negedge clk);
     check(cal_done && !cal_fail && cal_periods == 9,
           $sformatf("broken ready test and repeated race: %0d periods, expected 9", cal_periods));
@@ -491,42 +529,72 @@ module treslide_logic_tb;
     write_weights('0, '0);
 
     // reference never fires
-    rst_n = 1'b0;
-    #(ClockPeriod);
-    rst_n = 1'b1;
+    pulse_reset();
     reference_dead = 1'b1;
     cal_periods = 0;
     write_weights(AllRows, AllRows);
     request_calibration();
-    wait_calibration_end(40);
+    wait_calibration_end(50);
     @(negedge clk);
-    check(cal_fail && !cal_done && !cal && cal_periods == 30,
-          $sformatf("cal_fail after %0d periods, expected 30", cal_periods));
+    check(cal_fail && !cal_done && !cal && cal_periods == 40,
+          $sformatf("cal_fail after %0d periods, expected 40", cal_periods));
     check(xb == RowsOff && trim == {8{4'b0001}} && !half, "idle after cal_fail");
     wait_periods(3);
     check(cal_fail && !cal, "stays failed");
 
     // reference lost during the search
-    reference_dead = 1'b0;
-    reference_plan = '{1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
-                       0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    reference_plan = '{1, 1, 1, 1};
     cal_periods = 0;
     request_calibration();
     wait_phase(0);
     @(negedge clk);
     check(!cal_fail && cal, "restart clears cal_fail");
-    wait_calibration_end(40);
+    wait_calibration_end(50);
     @(negedge clk);
-    check(cal_fail && !cal_done && cal_periods == 32,
-          $sformatf("search abandoned after %0d periods, expected 32", cal_periods));
+    check(cal_fail && !cal_done && cal_periods == 40,
+          $sformatf("search abandoned after %0d periods, expected 40", cal_periods));
     check(trim == {8{4'b0001}} && xb == RowsOff, "mid-code after abandoned search");
 
+    // The reference fires in the ready test and again in search race 30 only.
+    // Every calibration period counts, so the late race must not win time.
+    reference_plan = '{1, 1};
+    repeat (29) reference_plan.push_back(1'b0);
+    reference_plan.push_back(1'b1);
+    cal_periods = 0;
+    request_calibration();
+    wait_phase(0);
+    wait_periods(32);
+    check(cal && trim != {8{4'b0001}}, "late search race taken");
+    wait_calibration_end(50);
+    @(negedge clk);
+    check(cal_fail && !cal_done && !cal && cal_periods == 40,
+          $sformatf("watchdog after a late search race: %0d periods, expected 40", cal_periods));
+    wait_periods(2);
+    check(cal_fail && !cal_done, "no calibration after the watchdog");
+
     // recovery
+    reference_dead = 1'b0;
     reference_plan.delete();
-    calibrate("after cal_fail", 6);
+    calibrate("after cal_fail", 6, 1'b0);
     wait_phase(4);
     random_pattern();
     read_out("pattern after recovery", 1'b1, 1'b0, expected_winner);
+
+    // column stuck firing, trimmed to the bottom
+    pulse_reset();
+    stuck_fired[2] = 1'b1;
+    expected_code[2] = 0;
+    calibrate("column 2 always fires", 6, 1'b1);
+    stuck_fired = '0;
+    expected_code[2] = trimmed_code(2);
+
+    // column stuck silent, trimmed to the top
+    pulse_reset();
+    stuck_silent[5] = 1'b1;
+    expected_code[5] = 15;
+    calibrate("column 5 never fires", 6, 1'b1);
+    stuck_silent = '0;
+    expected_code[5] = trimmed_code(5);
 
     check(pre_errors == 0, $sformatf("pre and rst timing, %0d errors", pre_errors));
     check(late_changes == 0, $sformatf("outputs off the clock edge, %0d", late_changes));
@@ -538,7 +606,7 @@ module treslide_logic_tb;
   end
 
   initial begin
-    #(400 * Phases * ClockPeriod);
+    #(800 * Phases * ClockPeriod);
     $display("FAIL timeout");
     $display("checks = %0d", checks);
     $display("failures = %0d", failures + 1);

@@ -5,8 +5,9 @@
 
 module treslide_reset_tb;
 
-  localparam time ClockPeriod = 1000;
-  localparam int  Phases      = 10;
+  localparam time ClockPeriod = 2000;
+  localparam int  Phases      = 5;
+  localparam int  Outputs     = 55;
 
   logic        clk;
   logic        rst_n;
@@ -26,21 +27,28 @@ module treslide_reset_tb;
   logic [2:0]  winner;
   logic        valid;
   logic        none;
+  logic        fault;
 
   treslide_ctrl dut (.*);
 
   // ---------------------------------------------------------------------------
   // Unknown output bits
   // ---------------------------------------------------------------------------
-  logic [53:0] outputs;
-  logic [53:0] unknown = '0;
-  int          samples = 0;
+  logic [Outputs-1:0] outputs;
+  logic [Outputs-1:0] unknown = '0;
+  int                 samples = 0;
+  int                 trace = 0;
 
-  assign outputs = {xb, pre, rst, cal, boost, half, trim, cal_done, cal_fail, winner, valid, none};
+  assign outputs = {xb, pre, rst, cal, boost, half, trim, cal_done, cal_fail, winner, valid, none,
+                    fault};
 
+  // Every sample goes to the trace file when one is given, so that the RTL
+  // and gate-level runs can be compared line by line.
   task automatic sample();
     samples++;
-    for (int bit_index = 0; bit_index < 54; bit_index++)
+    if (trace != 0)
+      $fdisplay(trace, "%b", outputs);
+    for (int bit_index = 0; bit_index < Outputs; bit_index++)
       if ($isunknown(outputs[bit_index]))
         unknown[bit_index] = 1'b1;
   endtask
@@ -65,7 +73,14 @@ module treslide_reset_tb;
   int seed = 7;
 
   initial begin
+    string trace_file;
+
     void'($urandom(seed));
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace = $fopen(trace_file, "w");
+      if (trace == 0)
+        $fatal(1, "cannot write %s", trace_file);
+    end
 
     // reset with the clock and every other input unknown
     #10 rst_n = 1'b0;
@@ -96,9 +111,11 @@ module treslide_reset_tb;
       half_cycle(1'b0);
     end
 
+    if (trace != 0)
+      $fclose(trace);
     $display("reset_samples = %0d", samples);
     $display("reset_unknown_outputs = %0d", $countones(unknown));
-    for (int bit_index = 0; bit_index < 54; bit_index++)
+    for (int bit_index = 0; bit_index < Outputs; bit_index++)
       if (unknown[bit_index])
         $display("unknown output bit %0d", bit_index);
     $finish;
