@@ -12,10 +12,13 @@ overcomes its sink first, its detector trips and its latch sets, and a wired-OR 
 other latch. A 4-bit trim DAC in each column is set at start-up by successive approximation against
 a reference column held at mid-code.
 
-A ramp period is ten cycles of the logic's 1 MHz clock: 2 us of precharge, in which the ramp
-returns to the replica level and the summing lines and latches reset, and an 8 us race. The logic
-reads the latches at the end of the race. A column with a single active cell against an empty
-array, the slowest decision, trips 5.6 to 6.3 us into the race at the five corners (section 2).
+A ramp period is five cycles of the logic's 500 kHz clock: one cycle (2 us) of precharge, in which
+the ramp returns to the replica level and the summing lines and latches reset, and an 8 us race.
+The logic reads the latches once, at the end of the race, so its outputs follow the race start by
+8 us whatever the winner's trip time. A column with a single active cell against seven empty
+columns and the empty reference, the slowest decision, trips 5.86 to 6.71 us into the race at the five
+corners (section 2). The logic raises none when only the reference fired, and fault when nothing
+fired or a trim code ended at either end of its range.
 
 One column with its trim DAC is drawn by a Magic Tcl script from the kit's device generators
 (layout/treslide_column.tcl), and its extracted netlist is the column of every whole-circuit
@@ -46,16 +49,17 @@ The blocks and their main nets are shown below. Each block is one hand-written S
 
 ## 2 Results
 
-The figures below come from the sign-off run, `.ci/run` on a clean clone of commit 245608f,
-started 2026-12-25 at 03:17 UTC with an empty HOME on the eight cores of this machine. It
-runs `signoff run` on signoff/treslide.toml (kind models: the whole IP, the model, the logic and its flow) and
-signoff/treslide_column.toml (kind analog: the drawn column) side by side. Its verdict was
-SIGNOFF PASS for both configurations. A second clean-clone run, of commit c37a20a, which changed
-only documents, mk/crossings.toml and the empty signoff/pending, started at 04:42 UTC, took 71.2
-minutes, passed both configurations and repeated every figure below exactly. Only the CPU times
-moved, by -9 to +15% a run. A third, of commit ed43630 (failure notes, README, a comment in the
-column configuration and the Makefile's plot targets), started at 05:59 UTC with a new empty
-HOME, took 64.0 minutes, passed both configurations and again repeated every figure. Corners are those of signoff/treslide.limits.toml: tt
+The figures below come from the second release's run, `.ci/run` on a clean clone of commit
+63b8b40, started 2026-12-25 at 17:59 UTC with an empty HOME on the eight cores of this
+machine. It runs `signoff run` on signoff/treslide.toml (kind models: the whole IP, the model, the
+logic and its flow) and signoff/treslide_column.toml (kind analog: the drawn column) side by side.
+Its verdict was SIGNOFF PASS for both configurations, and it took 56.8 minutes of wall time.
+Three clean-clone runs of the same benches, circuits and logic earlier that day, from 13:00 to
+16:46 UTC, before these were committed as they stand, took 59.4, 64.0 and 62.0 minutes, passed
+both configurations and gave every figure of the benches exactly as this run; only the CPU times
+moved (in the first two of them, trim seeds 1,069 to 1,274 CPU-s, race runs 959 to 1,038 CPU-s,
+6.9 and 7.0 CPU-hours of ngspice in the benches). The specification aims at 30 minutes for CI; the run misses that aim, and meets
+the 85 minutes that this step of the release allows. Corners are those of signoff/treslide.limits.toml: tt
 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C.
 
 In every whole-circuit bench (race, trim, column, rank) and in the model bench, the columns are the
@@ -64,7 +68,7 @@ schematics with estimated wire loads. The extracted summing line is 27.5 fF agai
 the schematic estimates (5.81 fF to vssa, 3.59 fF to vdda and 18.12 fF to signal nets, of which
 the latch's rstb with 3.68 fF is the largest). These are the wiring capacitors on the sum net
 of the netlist that `signoff extract signoff/treslide_column.toml treslide_column` writes, on
-commit 245608f.
+commit 245608f; the column's layout has not changed since.
 
 The rows of the specification and of the project are below. "Extracted" means that the columns
 of the bench are the drawn column's extracted netlist, with the other blocks as schematics.
@@ -74,55 +78,88 @@ of the bench are the drawn column's extracted netlist, with the other blocks as 
 | winner_typical: single correct winner, two-count margin, after calibration | at least 1 | 1 | tt | extracted column | met |
 | winner: the same at every corner | at least 1 | 1 | all five corners | extracted column | met |
 | calibration_periods: calibration done, ramp periods from enable | at most 40 | 6.67 periods | all five corners | extracted column | met |
-| winner_delay_slow: winner output after the race starts | at most 10 us | 2.87 us | ss | extracted column | met |
-| supply_current: average supply current, five active units a column | at most 2 uA | 0.969 uA | tt | extracted column | met |
-| supply_current_1ua (stretch) | at most 1 uA | 0.969 uA | tt | extracted column | met |
-| column_rank_6_7: counts 6 and 7 ranked both ways after calibration | at least 1 | 1 | all five corners, both configurations | extracted column, schematic reference | met |
+| winner_delay_slow: valid high with the expected winner at the logic's pins, after the race start | at most 10 us | 7.99 us | ss (7.99 us at every corner) | extracted column | met |
+| supply_current: average analog supply current, five active units a column | at most 2 uA | 0.972 uA | tt | extracted column | met |
+| supply_current_1ua (stretch): the same row at 1 uA, which it sets on the analog current | at most 1 uA | 0.972 uA | tt | extracted column | met on the analog current |
+| the IP's total current, analog and logic, against the stretch figure (not a row) | at most 1 uA | 1.576 uA (0.972 + 0.604) | tt | extracted column, routed logic | missed |
+| column_rank_6_7: counts 6 and 7 ranked both ways after calibration | at least 1 | 1 | all five corners, signoff/treslide_column.toml | extracted column, schematic reference | met |
 | rank_9_10_slow (stretch): counts 9 and 10 ranked both ways | at least 1 | 1 | ss | extracted column | met |
-| trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.193 count | tt, seed 13 of 16 | extracted column | met |
-| trim_error_before (printed, no limit) | none | 0.355 count | tt, largest of 16 seeds | extracted column | printed |
-| model_agreement: model crossing at count 5 against the transistors | at most 5% | 3.99% | sf | model against an extracted column | met |
-| logic_bench: failed checks of the logic bench | 0 | 0 of 109 checks | | RTL, Verilator | met |
-| logic_reset: outputs unknown after reset | 0 | 0 in 4,141 samples | | RTL, Icarus | met |
-| logic_setup_slack: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 798.3 ns | | routed netlist | met |
-| logic_hold_slack: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.127 ns | | routed netlist | met |
+| trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.195 count | tt, seed 13 of 16 | extracted column | met |
+| trim_error_before (printed, no limit) | none | 0.284 count | tt, largest of 16 seeds | extracted column | printed |
+| model_agreement: model trip at count 5 against the transistors | at most 5% | 1.78% | sf (model early) | model against an extracted column | met |
+| model_agreement_one (project row): the same at count 1 | at most 5% | 1.50% | ff (model late) | model against an extracted column | met |
+| logic_bench: failed checks of the logic bench | 0 | 0 of 127 checks | | RTL, Verilator | met |
+| logic_reset: outputs unknown after reset | 0 | 0 (RTL and gate-level netlist) | | RTL and Yosys netlist on the kit's cells, Icarus | met |
+| logic_setup_slack: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 1,597.2 ns | | routed netlist | met |
+| logic_hold_slack: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.117 ns | | routed netlist | met |
 | logic_route_violations | 0 | 0 | | routed netlist | met |
-| logic_area (printed) | none | 7,007 um2, 491 cells | | routed netlist | printed |
+| logic_area (printed) | none | 7,361 um2, 528 cells | | routed netlist | printed |
 | ramp_slope (project row): ramp slope, node loaded by nine sinks | 19 to 21 mV/us | 19.75 mV/us | tt | schematic | met |
-| one_against_none (project row): one active cell after calibration beats an empty array | at least 1 | 1 | all five corners | extracted column | met |
+| one_against_none (project row): one active cell beats seven empty columns and the empty reference | at least 1 | 1 | all five corners | extracted column | met |
+| idle_none (project row): every row off, the logic reports none | at least 1 | 1 | all five corners | extracted column | met |
 | empty_pattern (project row): no active cell after calibration, logic reports none | at least 1 | 1 in every seed | tt, 16 seeds | extracted column | met |
-| unit_current (project row): unit source current from the model's block run | 9 to 11 nA | 10.07 to 10.15 nA | all five corners | schematic unit and bias | met |
-| logic_current (project row, stretch): logic supply current, routed, one decision per period | at most 1 uA | 1.009 uA | typical library | routed netlist | missed, stretch |
-| goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.977 uA | tt | | met |
+| unit_current (project row): unit source current from the model's block run | 9 to 11 nA | 10.06 to 10.15 nA | all five corners | schematic unit and bias | met |
+| logic_current (project row, stretch): logic supply current at 500 kHz, routed, one decision per period | at most 1 uA | 0.604 uA | typical library | routed netlist | met |
+| goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.576 uA | tt | | met |
+
+The IP draws 1.576 uA at tt: 0.972 uA for the analog part (race bench) and 0.604 uA for the
+logic (flow bench, typical library, of which 0.073 uA is leakage). At the fast library corner the
+logic draws 0.735 uA. The specification's stretch row of 1 uA is written on the analog current and
+is met there; the IP's total misses 1 uA.
 
 Figures that the benches print besides the rows, from the same run:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| race: supply current, uA | 0.969 | 0.942 | 1.194 | 0.947 | 0.998 |
-| race: winner delay after the race starts, us | 2.87 | 2.87 | 2.74 | 2.81 | 3.01 |
-| race: winner's lead over the runner-up's trip, us | 0.92 | 0.88 | 0.91 | 0.85 | 1.03 |
-| race: highest summing line at the fall of rst, mV | -2.07 | -2.92 | -0.61 | -1.16 | -3.05 |
+| race: analog supply current, uA | 0.972 | 0.946 | 1.198 | 0.949 | 1.002 |
+| race: winner output (valid with the winner at the logic's pins) after the race start, us | 7.989 | 7.989 | 7.991 | 7.989 | 7.989 |
+| race: winning latch set after the race start, us | 2.84 | 2.84 | 2.71 | 2.77 | 2.98 |
+| race: winner's lead over the runner-up's trip, us | 0.91 | 0.87 | 0.91 | 0.84 | 1.02 |
+| race: highest summing line at the fall of rst, mV | 34.8 | 4.5 | -2.1 | 23.8 | 39.4 |
 | race: trim codes of the eight columns | all 10 | all 10 | all 11 | all 10 | all 10 |
-| race: vbp rise over the pattern race, mV | 1.41 | 1.18 | 1.70 | 1.52 | 1.28 |
-| column: one active cell trips after the race start (8 us race), us | 6.06 | 5.96 | 5.57 | 5.73 | 6.28 |
-| column: vbp rise over the first race, mV | 6.47 | 5.95 | 7.07 | 6.05 | 7.08 |
-| column: ramp slope with the column's loads, mV/us | 21.0 | 20.5 | 21.5 | 21.2 | 20.2 |
+| race: vbp rise over the pattern race, mV | 1.28 | 1.40 | 1.92 | 1.55 | 1.09 |
+| race, idle: the logic reads none | yes | yes | yes | yes | yes |
+| race, idle: first empty column's trip after the reference's, us | 0.63 | 0.68 | 0.21 | 0.63 | none in the race |
+| race, one cell: column 3 trips after the race start, us | 6.27 | 6.22 | 5.86 | 6.02 | 6.71 |
+| race, one cell: column 3's lead over the reference's trip, us | 0.76 | 0.78 | 0.81 | 0.75 | 0.81 |
+| column (signoff/treslide_column.toml): vbp rise over the first race, mV | 6.52 | 6.01 | 7.16 | 6.09 | 7.17 |
+| column: ramp slope with the column's loads, mV/us | 21.0 | 20.6 | 21.6 | 21.3 | 20.3 |
 | column: trim code of column 0 | 9 | 10 | 11 | 10 | 10 |
-| model: detector trip of the extracted column at count 5, us | 3.45 | 3.46 | 3.23 | 3.34 | 3.65 |
-| model: the model's crossing at count 5, us | 3.33 | 3.33 | 3.19 | 3.21 | 3.57 |
+| model: detector trip of the extracted column at count 5 (mid-code), us | 3.45 | 3.46 | 3.23 | 3.34 | 3.65 |
+| model: the model's trip at count 5, us | 3.42 | 3.41 | 3.27 | 3.28 | 3.64 |
+| model: model against the column at count 5, % | -0.91 | -1.50 | +1.19 | -1.78 | -0.13 |
+| model: detector trip of the extracted column at count 1 (mid-code), us | 6.42 | 6.47 | 5.83 | 6.19 | 6.84 |
+| model: the model's trip at count 1, us | 6.40 | 6.41 | 5.91 | 6.14 | 6.86 |
+| model: model against the column at count 1, % | -0.36 | -0.95 | +1.50 | -0.77 | +0.33 |
 | model: unit mismatch sigma, % | 2.04 | 2.23 | 1.78 | 2.23 | 1.78 |
-| model: summing-line noise at the trip, mV rms (estimate) | 4.81 | 5.21 | 4.05 | 5.06 | 4.39 |
-| model: error rate at a margin of 0.5 count | 1.8e-8 | 7.8e-8 | 3.0e-9 | 9.2e-8 | 1.8e-9 |
+| model: unit source current, nA | 10.11 | 10.06 | 10.15 | 10.10 | 10.12 |
+| model: summing-line noise at the trip, mV rms (estimate) | 4.84 | 5.21 | 4.17 | 5.06 | 4.46 |
+| model: error rate at a margin of 0.5 count | 2.1e-8 | 1.1e-7 | 4.7e-9 | 1.2e-7 | 1.7e-9 |
+| model: none decision, error rate (estimate) | 1.9e-5 | 6.0e-5 | 4.0e-3 | 6.6e-5 | 2.5e-6 |
+| model: one count against none, error rate (estimate) | 1.3e-4 | 3.2e-4 | 3.9e-2 | 3.5e-4 | 2.9e-5 |
 
-In the 16 trim seeds the count spacing near count 5 was 0.38 to 0.52 us, and the trim codes 6 to
-13. After trim the mean error was +0.076 count with 127 of 128 columns positive
+The winner delay is the rise of valid with the expected winner at the logic's pins. The logic reads
+the latches once, at the period's last edge, so it is 8 us and a clock-to-output delay at every
+corner, and the winning latch's own rise (latch delay) comes 2.7 to 3.0 us into the race. The
+idle race is the first normal period (74.5 to 84.5 us: every row off, ones in the columns, zeros in
+the reference). Its reference, with one and a half units, trips first at every corner, and the logic
+reads none. The empty columns trip on leakage alone after it: 0.21 us after the reference at ff,
+and at fs only in the next period. The one-cell race drives row 0 alone after one wordline pulse
+has rewritten it with a single one in column 3; every other column is empty, and the reference is
+empty with its half unit on.
+
+The highest summing line at the fall of rst reads up to 39.4 mV (fs), against -3.05 to -0.61 mV in
+the first release's sign-off run, with the same measurement in the pattern race. The cause has not
+been isolated in a run. The figure stays more than 270 mV below the detector's trip at every corner
+(273 to 502 mV, model bench).
+
+In the 16 trim seeds the count spacing near count 5 was 0.37 to 0.51 us, and the trim codes
+6 to 13. After trim the mean error was +0.077 count with 127 of 128 columns positive
 (doc/failures/trim_offset.md). In the empty race the reference tripped in every seed, and the
-logic reported none in every seed while up to eight empty columns tripped after the reference.
-The race bench's bias_ready_us reads 71 us at every corner: it is the last of its eight samples,
-because vbp at the race starts moves by more than its 0.3 mV bound as the trim codes change in
-calibration, so it is not a settling time. The bias bench gives 32.9 to 38.9 us at the crossings
-(doc/crossings.md).
+logic reported none in every seed. The race bench's bias_ready_us reads 70 us at every corner: it
+is the last of its eight samples, because vbp at the race starts moves by more than its 0.3 mV
+bound as the trim codes change in calibration, so it is not a settling time. The bias bench gives
+32.9 to 38.9 us at the crossings (doc/crossings.md).
 
 The vbp rise is common to every column (doc/failures/vbp_kick.md). The column bench's seven
 stand-in columns swing together, so its figure is the harder case, and the race bench's is the
@@ -135,38 +172,54 @@ while the two configurations shared the eight cores. The table gives every bench
 
 | Bench | Runs | CPU time, s | Timepoints | Rejected timepoints | Newton iterations |
 |---|---|---|---|---|---|
-| trim | 16 seeds at tt | 1,298 to 1,420 | 35,200 to 37,563 | 8,452 to 9,217 | 105,702 to 112,826 |
-| race | five corners | 1,033 to 1,092 | 29,445 to 30,809 | 6,151 to 6,820 | 84,960 to 90,552 |
-| column (treslide) | five corners | 285 to 318 | 26,514 to 26,968 | 5,658 to 5,957 | 76,280 to 79,333 |
-| column (treslide_column) | five corners | 318 to 335 | 26,376 to 26,888 | 5,651 to 5,866 | 76,011 to 78,549 |
-| rank | ss | 290 | 26,822 | 5,955 | 79,173 |
-| ramp | tt | 6.7 | 3,835 | 196 | 10,484 |
-| model | five corners, nine decks each | 20.2 to 23.8 in all | 6,646 to 6,737 in its three transient decks | 537 to 601 | |
+| trim | 16 seeds at tt | 988 to 1,162 (16,896 in all) | 32,728 to 35,428 | 8,124 to 8,974 | 98,673 to 106,834 |
+| race | five corners | 982 to 1,040 | 30,004 to 31,804 | 6,523 to 7,378 | 86,933 to 93,880 |
+| column (signoff/treslide_column.toml) | five corners | 251 to 260 | 20,717 to 21,240 | 4,702 to 4,949 | 60,257 to 62,869 |
+| rank | ss | 248 | 20,362 | 4,825 | 60,717 |
+| ramp | tt | 4.5 | 3,835 | 196 | 10,484 |
+| model | five corners, eleven decks each | 25.6 to 29.0 a corner | not printed | not printed | not printed |
 
-The logic and flow benches run no ngspice. They were timed apart from the sign-off on 2026-12-25
-with the committed scripts: the logic bench and reset test took 11 s of wall time and 21 CPU-s
-(Verilator's build included), and the flow 268 s of wall time and 362 CPU-s on two threads. The faults rerun their rows
-(ramp and model at five corners, the logic bench once) in 54 s, and the drawn column's layout fault
-its DRC in 12 s.
+The logic and flow benches run no ngspice: in the run they took about 13 s and 271 s of wall
+time (their log files' times). The faults reran their rows (ramp and model at five corners, the logic bench twice) in 69 s, and the drawn column's layout fault its DRC in 10 s.
 
-The whole `.ci/run` took 69.3 minutes of wall time and 8.5 CPU-hours of ngspice.
-The release allows 80 minutes and the drawn column 75, and both are met. Both CPU gates of the
-corners work are missed: a trim seed takes more than 1,000 CPU-s at tt (1,023 CPU-s alone,
-1,298 to 1,420 CPU-s in the shared run), and the whole run more than 60 minutes. The levers tried, the attempts with looser settings and why each was dropped are in
-doc/failures/cpu_budget.md.
+The whole `.ci/run` took 56.8 minutes of wall time, and its benches 6.6 CPU-hours of ngspice (23,665 CPU-s, the faults' reruns left out), against
+the first release's 64.0 to 71.2 minutes and 8.5 CPU-hours in its three clean-clone runs of that
+day, and against 79.5 minutes and 9.85 CPU-hours in a clean-clone run of 8f8320a on the same
+machine later that day, so the machine's speed varies by about a fifth. The specification's aim of
+30 minutes is missed, and the ceiling of 85 minutes for this step is met. Of the two CPU gates of
+the corners work, the whole run within 60 minutes was met by this run by 3.2 minutes and by the first of the
+three earlier runs of the same benches by 0.6 minutes, and missed by the other two (64.0 and 62.0
+minutes), so it is not held; a trim seed at 1,000 CPU-s or less at tt is missed (988 to 1,162
+CPU-s in the run, 14 of the 16 seeds over 1,000; doc/failures/cpu_budget.md, section 6).
+
+The logic's clock at 500 kHz, the column runs dropped from the models configuration and the added
+periods were timed on 2026-12-25 at tt, before (commit 8f8320a) and after (the race bench and
+stimulus as committed in 63b8b40), six runs side by side on the eight cores, with one more race run on the
+machine for most of that time:
+
+| Run | CPU-s before | CPU-s after | Timepoints before | Timepoints after |
+|---|---|---|---|---|
+| race bench (two periods added, 10 us longer) | 997 | 1,009 | 30,178 | 31,191 |
+| trim seed 1 | 1,223 | 1,188 | 36,247 | 33,900 |
+| trim seed 2 | 1,212 | 1,156 | 36,421 | 34,352 |
+
+The race bench's idle race is its first normal period, which the first release already simulated,
+and the one-cell case costs one wordline pulse and one period; half the clock edges paid for them.
+Dropping the models configuration's five column runs saves about 1,500 CPU-s of a sign-off (285 to
+318 CPU-s a run in the first release's sign-off run).
 
 ### Benches
 
 | Bench | Deck or command | What it runs |
 |---|---|---|
-| race | bench/race.sp | whole IP and treslide_ctrl (d_cosim), supplies and ibias from 0 V, all-ones write, calibration, one decision at five units a column, the two-count-margin pattern, one decision |
-| column | bench/column.sp | column 0 and the reference with the ramp, bias, inhibit and logic, the ramp and vbp loaded as by seven more columns; calibration, 6 against 7 both ways, then one active cell against an empty reference with its half unit on |
-| rank | bench/rank.sp | as column, 9 against 10 both ways, then one against none |
+| race | bench/race.sp | whole IP and treslide_ctrl (d_cosim), supplies and ibias from 0 V, all-ones write, calibration, an idle decision with every row off, one decision at five units a column, one decision with a single active cell (one wordline pulse), the two-count-margin pattern and one decision |
+| column | bench/column.sp | in signoff/treslide_column.toml only: column 0 and the reference with the ramp, bias, inhibit and logic, the ramp and vbp loaded as by seven more columns; calibration, 6 against 7 both ways |
+| rank | bench/rank.sp | as column, 9 against 10 both ways |
 | trim | bench/trim.sp | whole IP and logic on 16 fixed mismatch seeds: one mid-code race, calibration, five and six rows (count spacing), then a race with every row off |
 | ramp | bench/ramp.sp | ramp block with nine sink gates on its node |
-| model | model/bench.py | block runs of the unit, sink, ramp, summing line, noise and four mismatch seeds, the model built from them, and one extracted column at count 5 against the model's crossing |
-| logic | tests/logic/run.sh | Verilator bench of treslide_ctrl around a behavioural column model, and the Icarus reset test |
-| flow | flow/flow.py | the kit's OpenROAD flow on treslide_ctrl, slow and fast corners with a 5% derate, and the power of the routed netlist with one decision per period |
+| model | model/bench.py | block runs of the unit, the sink's current and capacitances, the ramp (its simulated table, with the drawn column's race-start kick), the summing line, the leakage of the off rows, noise and four mismatch seeds; the model built from them; one extracted column at counts 5 and 1 against the model's crossings |
+| logic | tests/logic/run.sh | Verilator bench of treslide_ctrl around a behavioural column model, and the reset test on the RTL and on a Yosys netlist mapped to the kit's cells, in Icarus |
+| flow | flow/flow.py | the kit's OpenROAD flow on treslide_ctrl at a 2 us clock, slow and fast corners with a 5% derate, and the power of the routed netlist with one decision per period at the typical and fast library corners |
 
 bench/measure.py turns each deck's raw crossings into the figures of the rows, and adds each run's
 CPU time, timepoints and rejected timepoints; tests/test_measure.py holds it to known answers, as
@@ -176,13 +229,14 @@ bench/latch.sp and bench/bias.sp are block benches used while designing and at t
 *_stimulus.spice files are typed out by bench/gen_ctrl_io.py and bench/gen_stimulus.py, and
 `make test` checks that they match.
 
-The planted faults are patches that signoff applies to a copy, each caught in the sign-off run.
+The planted faults are patches that signoff applies to a copy, each caught in the run.
 
 | Fault | Patch | Slip | Caught by |
 |---|---|---|---|
 | ramp_cap_length | tests/cases/ramp_cap_length.patch | the ramp capacitor typed at 2.58 um instead of 25.8 um | ramp_slope |
 | bias_diode_copy | tests/cases/bias_diode_copy.patch | one of the two diode copies of the bias left out | unit_current (model) |
 | logic_tie_valid | tests/cases/logic_tie_valid.patch | valid raised for any fired column instead of exactly one | logic_bench |
+| logic_reset_missing | tests/cases/logic_reset_missing.patch | the reset of start_pending left out | logic_reset (gate-level run) |
 | column_layout_tie | tests/cases/column_layout_tie.patch | the column's substrate tap row typed with n-well tap layers | DRC (LU.b) |
 
 ## 3 Use
@@ -192,10 +246,16 @@ Two commands do everything, from a clone with the tools of the machine image ins
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the d_cosim library, the generated netlists and the drawn column's GDS, then runs `signoff run` on every configuration in signoff/ (the main job) |
-| `make test` | the project's own tests: the measurement scripts, the model and the flow's report reading against known answers, the generated netlists against their generators, the control logic's smoke test in Icarus and through d_cosim, and the logic bench and reset test |
+| `make test` | the project's own tests: the measurement scripts, the model and the flow's report reading against known answers, the generated netlists against their generators, the control logic's smoke test in Icarus and through d_cosim, and the logic bench and the reset tests on the RTL and the gate-level netlist |
 
-CI runs `.ci/run`, which installs what the tests use, runs `make test`, runs `signoff run` on every
-configuration and prints signoff/pending.
+The tests need ngspice 45 with its d_cosim shim for Verilator (the `src` folder of ngspice's
+installed scripts, from which `ngspice vlnggen` builds the logic's library), Verilator, Icarus
+Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The sign-off needs Magic,
+Netgen, KLayout and OpenROAD with the kit's OpenROAD flow scripts besides. `make test` installs
+pytest with pip when it is missing, and `make plots` installs matplotlib the same way.
+
+CI runs `.ci/run`, which checks that these tools are on the machine, installs pytest, runs `make
+test`, runs `signoff run` on every configuration and prints signoff/pending.
 
 `signoff` is the project's sign-off tool, installed on the machine and not part of this
 repository. It runs the benches at the corners and mismatch seeds of
@@ -209,14 +269,14 @@ While designing, one bench at one corner is run with
 `make plots` draws the datasheet's plots (doc/plots.py) from the run folders of the last
 `signoff run` in build/signoff/treslide, and `make layout-plot` the column's layout.
 
-`make crossings` runs the short benches of every block (ramp, bias, latch and column) at the
-crossings of the specification's ranges that the five sign-off corners leave out, from
+`make crossings` runs the short benches of every block (ramp, bias, latch and column) and the race
+bench at the crossings of the specification's ranges that the five sign-off corners leave out, from
 mk/crossings.toml. It is not part of CI; its last results are in doc/crossings.md.
 
 ## 4 Notes on the tools
 
 - ngspice's d_cosim shim for Verilator tests output bits with an int-wide shift, which loses
-  output bits 31 and up (the logic has 54). mk/logic.mk builds the library from a copy of the shim
+  output bits 31 and up (the logic has 55). mk/logic.mk builds the library from a copy of the shim
   with the shift widened, in a scratch folder outside the project (doc/failures/cosim_output_bits.md).
 - The simulator options are set once, in the `[spice]` table of each configuration, and every
   deck sets num_threads=1. They are Gear integration at reltol 5e-4 with abstol 1e-15, trtol 1
@@ -239,8 +299,13 @@ mk/crossings.toml. It is not part of CI; its last results are in doc/crossings.m
   the lone unit, the bias, the ramp and the inhibit come from the schematics in ip/.
 - The platform's default clock buffer (sg13g2_buf_4) took a third of the logic's power at 1 MHz.
   flow/config.mk builds the clock tree from sg13g2_buf_1, which brought the logic's current from
-  1.13 to 1.01 uA, with the setup slack at 798 ns and the hold slack at 0.12 to 0.13 ns in both
-  (flow runs of 2026-12-25).
+  1.13 to 1.01 uA at 1 MHz (flow runs of 2026-12-25). At 500 kHz the routed logic draws
+  0.604 uA, of which 0.073 uA is leakage (flow bench of the run of section 2). The clock tree and
+  its 13 latency buffers take about 0.22 of the 0.73 uW (a per-instance power report of a flow run
+  of 2026-12-25, not committed).
+- The reset test runs on the RTL and on a Yosys netlist mapped to the kit's cells, simulated in
+  Icarus with the kit's own cell models. RTL if statements take an unknown condition as false and
+  hide a register without reset, which the gate-level run shows.
 - In a configuration of kind analog, a library cell without a layout makes every row that its
   bench touches "met on the schematic", which fails. signoff/treslide_column.toml therefore lists
   the drawn column alone, with the schematics of its cell, trim and latch as its LVS netlist, and
@@ -248,17 +313,41 @@ mk/crossings.toml. It is not part of CI; its last results are in doc/crossings.m
 
 ## 5 What remains
 
-signoff/pending is empty: every row of the specification is built and met, and the stretch row
-logic_current (1.009 uA against 1 uA) is printed as missed. The items below are outside the
-sign-off or not met.
+signoff/pending is empty after the run of section 2, in which both configurations gave SIGNOFF
+PASS with every locked row met. What that run does not show, or shows missed, is below.
 
 - Only the column is drawn. The bias, ramp, inhibit, reference column and the array's wiring are
   schematics with estimated loads, and the whole IP has no layout.
-- Both CPU gates of the corners work are missed (section 2 and doc/failures/cpu_budget.md).
+- The IP's total current at typical, 1.576 uA with its logic, misses the stretch figure of
+  1 uA, which the specification's stretch row sets on the analog current alone (section 2).
+- The CPU gate of 1,000 CPU-s a trim seed is missed, and the 60-minute gate for the whole run was
+  met by two clean-clone runs (56.8 and 59.4 minutes) and missed by two (64.0 and 62.0 minutes) of
+  the same benches (section 2 and doc/failures/cpu_budget.md). The specification's aim of 30 minutes for CI is missed.
+- The specification asks for a script of the project's own that measures LU.b (every N+ area
+  outside a well within 20 um of a substrate tie) and the wide-metal spacings. It is not written.
+  The kit's DRC deck, which signoff runs on the drawn column, holds both rules, and a script of
+  the project's own would judge again what that command checks, which the project does not do
+  (design review, row P4). The planted layout fault breaks LU.b and is caught by that DRC.
 - The race bench's bias_ready_us is the last of its samples at every corner, not a settling time
   (section 2).
+- At the crossing ss 1.32 V 70 C, outside the sign-off corners, the reference did not trip within
+  the idle race, and the logic read fault instead of none; at the hot crossings it trips 7.7 to
+  7.8 us into the 8 us race (doc/crossings.md, doc/failures/reference_late_hot.md). Not repaired
+  in this step; the next one resizes the sink, the ramp and the reference.
+- The race bench runs with a largest step of 120 ns, because at 100 and 80 ns it stopped with
+  "Timestep too small" at ss where the eight identical columns trip together in the idle race.
+  At two of the nine crossings it still stops where identical empty columns trip together
+  (doc/failures/idle_race_timestep.md), so the step holds the five sign-off corners only.
+- The highest summing line at the fall of rst reads up to 39.4 mV against -3.05 to -0.61 mV in
+  the first release, and the cause has not been isolated in a run (section 2).
+- The none and one-against-none error rates are the model's estimates (doc/datasheet.md,
+  section 7). At ff 1.32 V 70 C they are high: the model gives 4.0e-3 for an empty array read as
+  a column and 3.9e-2 for one active cell read as none, because each off switch leaks 0.35 nA
+  there and narrows the two decisions' worst margins to 0.27 and 0.13 unit (0.50 and 0.37 at tt).
+  The race bench, which has no mismatch, reads both decisions right at every corner. This is the
+  leakage case of the design review's row D4, which the next step of the release takes up.
 - The specification leaves a row decoder, the write periphery and wider columns to a later
   release.
 
 doc/design_review.rst gives the review's findings and the run that covers each, and
-doc/datasheet.md the IP's characteristics from the sign-off run.
+doc/datasheet.md the IP's characteristics from the run of section 2.

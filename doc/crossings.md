@@ -45,3 +45,32 @@ An earlier run of the same benches on 2026-12-25 left the column out of the cros
 configuration, so its column bench simulated the schematic column, which lacks the summing-line
 load that the drawn column carries in its extraction. Its trim codes were 0 to 4, and every row
 held there as well. mk/crossings.toml now names the drawn column, as the sign-off does.
+
+## 3 The race bench at the crossings
+
+The one-against-none case has since moved from the column bench to the race bench, which races one
+active cell in column 3 against seven calibrated empty columns and the empty reference, and the race
+bench also reads the idle case (every row off). mk/crossings.toml runs the race bench for the rows
+one_against_none and idle_none, and the column bench for column_rank_6_7 alone, so the one-cell
+columns of the table above are the column bench's of commit 245608f. The race bench ran at the nine
+crossings on 2026-12-25 with `signoff sim mk/crossings.toml race -j 8`, on the benches and
+circuits as committed in 63b8b40 (extracted column, largest step 120 ns):
+
+| Crossing | Pattern winner | Idle: none | One against none | One trips after (us) | One's lead over the reference (us) | Trim code | Supply current (uA) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, 70 C | yes | no: nothing fired, fault | yes | 7.10 | 0.87 | 10 | 0.959 |
+| ff, 1.08 V, 70 C | yes | yes | yes | 6.04 | 0.84 | 11 | 1.136 |
+| ff, 1.32 V, 0 C | yes | yes | yes | 5.75 | 0.70 | 10 | 0.991 |
+| tt, 1.08 V, 0 C | yes | yes | yes | 5.90 | 0.72 | 10 | 0.950 |
+| tt, 1.08 V, 70 C | yes | yes | yes | 6.80 | 0.84 | 10 | 0.959 |
+| tt, 1.32 V, 0 C | stopped at 103.7 us | yes (read before the stop) | stopped | | | | |
+| tt, 1.32 V, 70 C | yes | yes | yes | 6.84 | 0.84 | 10 | 0.988 |
+| ff, 1.32 V, 70 C, res and cap wcs | yes | yes | yes | 6.18 | 0.87 | 11 | 1.200 |
+| ss, 1.08 V, 0 C, res and cap bcs | stopped at 83.9 us | stopped | stopped | | | | |
+
+Two findings stand. At ss 1.32 V 70 C the reference did not trip within the idle race, so nothing
+fired and the logic raised fault instead of none; at the hot crossings the reference trips 7.7 to
+7.8 us into the 8 us race (doc/failures/reference_late_hot.md). Two runs stopped with "Timestep too
+small" where identical empty columns trip together, in the idle race and in the one-cell race, so
+the 120 ns step of the race bench holds the five sign-off corners only
+(doc/failures/idle_race_timestep.md). Neither is repaired in this step.

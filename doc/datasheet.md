@@ -2,12 +2,13 @@
 
 treslide is an argmax read-out for a compute-in-memory array on IHP SG13G2. It ranks eight
 binary-weight columns of ten rows in the time domain and reports the column with the largest
-count, from a 1.08 to 1.32 V supply at 0 to 70 C, drawing 0.969 uA for its analog part and
-1.009 uA for its control logic at one decision per 10 us period (typical).
+count, from a 1.08 to 1.32 V supply at 0 to 70 C, drawing 1.576 uA at typical: 0.972 uA for
+its analog part and 0.604 uA for its control logic at 500 kHz with one decision per 10 us
+period.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
-or the extracted layout. "The sign-off run" is `.ci/run` on a clean clone of commit 245608f, run
-on 2026-12-25 in 69.3 minutes, which runs `signoff run` on signoff/treslide.toml and
+or the extracted layout. "The sign-off run" is `.ci/run` on a clean clone of commit 63b8b40, run
+on 2026-12-25 in 56.8 minutes, which runs `signoff run` on signoff/treslide.toml and
 signoff/treslide_column.toml. Both configurations gave SIGNOFF PASS. In that run the race, trim,
 column, rank and model benches simulate the drawn and extracted column. The bias, ramp, inhibit,
 reference column and wiring are schematics with estimated wire loads.
@@ -70,21 +71,22 @@ has the pins below toward the system.
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk | input | 1 MHz clock; one period is ten cycles |
+| clk | input | 500 kHz clock; one period is five cycles |
 | rst_n | input | asynchronous reset, low active |
 | cal_start | input | starts calibration on its rising edge (synchronised, ignored once calibrated) |
 | rank | input | test input: high keeps the reference's half unit off in normal operation |
 | x_in[9:0] | input | row inputs, high is active, sampled on the last clock edge of a period for the next race |
 | win[8:0] | input | win0..win7 and winref |
 | cal_done | output | high once every trim code is set |
-| cal_fail | output | high when the reference never fired in two successive periods within 30 periods, or stopped firing in the search |
+| cal_fail | output | high when calibration is not done 40 periods after its start (the reference never fired in two successive periods, or stopped firing in the search) |
 | winner[2:0] | output | index of the winning column; it holds its last value and is read only while valid is high |
 | valid | output | high when exactly one column fired and the reference did not |
-| none | output | high when no column fired (the reference won, or nothing tripped) |
+| none | output | high when the reference fired and no column did (no active cell) |
+| fault | output | high after a race in which nothing fired (a dead bias or ramp), and while any column's trim code is 0000 or 1111 after calibration (a column stuck on or off) |
 
-winner, valid and none change only at the end of a period in normal operation. A tie between two
-columns is flagged by valid low with none low, and winner then keeps the value of the last valid
-decision.
+winner, valid, none and the race part of fault change only at the end of a period in normal
+operation. A tie between two columns is flagged by valid low with none and fault low, and winner
+then keeps the value of the last valid decision.
 
 ## 3 Operating conditions
 
@@ -94,33 +96,39 @@ The IP is specified and simulated over the conditions below.
 |---|---|
 | Supply vdda (and the logic's supply) | 1.08 to 1.32 V |
 | Temperature | 0 to 70 C |
-| Reference current into ibias | 20 nA sunk, source impedance of the bench 10 kOhm and 2 pF |
-| Clock | 1 MHz |
+| Reference current into ibias | 20 nA sunk, source impedance of the bench 10 kOhm in series, 10 GOhm and 1 pF to ground |
+| Clock | 500 kHz |
 | Process corners signed off | tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C |
 
 The resistor and capacitor corners of the kit are wcs at ss, bcs at ff and typical at tt, sf and
-fs. The other pairings of supply, temperature and passives were run on the short benches
-once, outside the sign-off (doc/crossings.md).
+fs. The other pairings of supply, temperature and passives were run on the short benches and the
+race bench once, outside the sign-off (doc/crossings.md).
 
 ## 4 Electrical characteristics
 
 The table gives the figures of the sign-off run at the five corners. The race bench runs the whole
-IP and the logic from 0 V: an all-ones write, calibration, one decision at five active units in
-every column and one decision on a pattern with a two-count margin.
+IP and the logic from 0 V: an all-ones write, calibration, a decision with every row off (idle),
+one decision at five active units in every column, one decision with a single active cell in
+column 3 against seven empty columns and the empty reference, and one decision on a pattern with a
+two-count margin.
 
 | Parameter | tt | ss | ff | sf | fs | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
 | Single correct winner, two-count margin | yes | yes | yes | yes | yes | | extracted column |
-| Winner output after the race start | 2.87 | 2.87 | 2.74 | 2.81 | 3.01 | us | extracted column |
-| Winner's lead over the runner-up's trip | 0.92 | 0.88 | 0.91 | 0.85 | 1.03 | us | extracted column |
-| Average supply current, analog, five active units a column | 0.969 | 0.942 | 1.194 | 0.947 | 0.998 | uA | extracted column |
+| Winner output (valid with the winner at the logic's pins) after the race start | 7.99 | 7.99 | 7.99 | 7.99 | 7.99 | us | extracted column |
+| Winning latch set after the race start | 2.84 | 2.84 | 2.71 | 2.77 | 2.98 | us | extracted column |
+| Winner's lead over the runner-up's trip | 0.91 | 0.87 | 0.91 | 0.84 | 1.02 | us | extracted column |
+| Average supply current, analog, five active units a column | 0.972 | 0.946 | 1.198 | 0.949 | 1.002 | uA | extracted column |
 | Calibration, periods from enable to cal_done | 6.67 | 6.67 | 6.67 | 6.67 | 6.67 | periods | extracted column |
 | Trim codes after calibration (eight columns) | all 10 | all 10 | all 11 | all 10 | all 10 | | extracted column |
-| Counts 6 and 7 ranked both ways (column bench) | yes | yes | yes | yes | yes | | extracted column |
-| One active cell against an empty array, trip after the race start | 6.06 | 5.96 | 5.57 | 5.73 | 6.28 | us | extracted column |
-| vbp rise in a race, whole IP | 1.41 | 1.18 | 1.70 | 1.52 | 1.28 | mV | extracted column |
-| Ramp slope with the column's loads | 21.0 | 20.5 | 21.5 | 21.2 | 20.2 | mV/us | extracted column |
-| Unit source current | 10.11 | 10.07 | 10.15 | 10.10 | 10.12 | nA | schematic (model bench) |
+| One active cell against seven empty columns, trip after the race start | 6.27 | 6.22 | 5.86 | 6.02 | 6.71 | us | extracted column |
+| One active cell: lead over the reference's trip | 0.76 | 0.78 | 0.81 | 0.75 | 0.81 | us | extracted column |
+| Every row off: none read | yes | yes | yes | yes | yes | | extracted column |
+| Every row off: first empty column's trip after the reference's | 0.63 | 0.68 | 0.21 | 0.63 | after the race | us | extracted column |
+| vbp rise in a race, whole IP | 1.28 | 1.40 | 1.92 | 1.55 | 1.09 | mV | extracted column |
+| Counts 6 and 7 ranked both ways (column bench, signoff/treslide_column.toml) | yes | yes | yes | yes | yes | | extracted column |
+| Ramp slope with the column's loads (column bench) | 21.0 | 20.6 | 21.6 | 21.3 | 20.3 | mV/us | extracted column |
+| Unit source current | 10.11 | 10.06 | 10.15 | 10.10 | 10.12 | nA | schematic (model bench) |
 
 Counts 9 and 10 are ranked both ways at ss (rank bench, extracted column), and the ramp block
 alone falls at 19.75 mV/us at tt with nine sink gates on its node (ramp bench, schematic).
@@ -131,11 +139,11 @@ units of the count spacing.
 
 | Parameter | Value | Netlist |
 |---|---|---|
-| Worst threshold error after trim, 16 seeds | 0.193 count (limit 0.5) | extracted column |
-| Mean error after trim | +0.076 count, 127 of 128 columns positive | extracted column |
-| Worst threshold error before trim (mid-code), per seed | 0.139 to 0.355 count | extracted column |
+| Worst threshold error after trim, 16 seeds | 0.195 count (limit 0.5) | extracted column |
+| Mean error after trim | +0.077 count, 127 of 128 columns positive | extracted column |
+| Worst threshold error before trim (mid-code), per seed | 0.110 to 0.284 count | extracted column |
 | Trim codes | 6 to 13 | extracted column |
-| Count spacing near count 5 | 0.38 to 0.52 us | extracted column |
+| Count spacing near count 5 | 0.37 to 0.51 us | extracted column |
 | Empty array after calibration reported as none | 16 of 16 seeds | extracted column |
 
 The error after trim is positive because the search keeps the highest code at which a column still
@@ -144,33 +152,45 @@ loses to the reference, so every column ends 0 to 1 LSB weaker (doc/failures/tri
 ![Threshold error over the 16 seeds](datasheet_trim.png)
 
 The supply current is the average over one decision period after calibration. The logic's current
-comes from the routed netlist, with the activity of one decision per period, at the typical
-library corner (section 6). Together they are 1.977 uA against the 2 uA limit.
+comes from the routed netlist at 500 kHz, with the activity of one decision per period, at the
+typical library corner (section 6): 0.604 uA, of which 0.073 uA is leakage, and 0.735 uA at
+the fast library corner. With the analog 0.972 uA the IP draws 1.576 uA at typical, against the
+2 uA limit. The specification's stretch row of 1 uA is written on the analog current, which meets
+it; the IP's total does not.
 
 ## 5 Calibration and timing
 
-A period is ten clock cycles: two of precharge (pre and rst high) and an 8 us race. The logic reads
-win at the end of the race and sets the row inputs and trim codes of the next period at its start.
+A period is five clock cycles of 2 us: one of precharge (pre and rst high) and an 8 us race. The
+logic reads win once, at the period's last edge, and sets the row inputs and trim codes of the next
+period at its start. A latch sets at an analog time with no relation to the clock, so a read at an
+earlier edge could catch it inside a flop's setup window. The outputs therefore follow the race
+start by 8 us and a clock-to-output delay, whatever the winner's trip time.
 
 | Phase | Cycles | What happens |
 |---|---|---|
-| Precharge | 0 and 1 | ramp tied to the replica gate, summing lines, latches and inhibit reset, rows and trim codes switch |
-| Race | 2 to 9 | ramp falls about 160 mV, the first column to trip sets its latch and the inhibit |
-| Read-out | end of 9 | winner, valid and none loaded from win |
+| Precharge | 0 | ramp tied to the replica gate, summing lines, latches and inhibit reset, rows and trim codes switch |
+| Race | 1 to 4 | ramp falls about 160 mV, the first column to trip sets its latch and the inhibit |
+| Read-out | end of 4 | winner, valid, none and fault loaded from win |
 
 Calibration starts on a rising edge of cal_start. The logic pulses boost and runs races at
 mid-code with calibration rows (five rows active, weights written to one) until winref has fired
-in two successive periods, which shows that the bias is up. It then runs one race for each trim
+in two successive periods. This ready test shows that the reference fires within the race, not
+that the bias has settled: the bias bench gives 32.9 to 38.9 us from boost until the unit current
+is within 1% of its final value. In the race bench at tt the reference fired in the first two
+calibration races, and vbp at their starts was 200 and 54 mV from its level at the end of
+calibration (race bench, tt, extracted column, the sign-off run). The logic then runs one race for each trim
 bit from the MSB. Every column starts from its code with the bit under test set, and a column that
-beat the reference clears the bit. A race in which the reference did not fire is repeated. After
-30 periods without a decision cal_fail is raised.
+beat the reference clears the bit. A race in which the reference did not fire is repeated. One
+saturating watchdog counts every calibration period from the start and raises cal_fail at the
+40th, the specification's limit.
 
 | Figure | Value | Source |
 |---|---|---|
 | Calibration, periods from enable to cal_done | 6.67 at every corner | race bench, extracted column, five corners |
 | Bias ready after boost (unit current within 1%) | 32.9 to 38.9 us | bias bench, schematic, nine crossings (doc/crossings.md) |
-| Winner output after the race start | 2.74 to 3.01 us | race bench, five corners (limit 10 us at ss) |
-| One active cell against an empty array, trip after the race start | 5.57 to 6.28 us | column bench, extracted column, five corners |
+| Winner output (valid with the winner at the logic's pins) after the race start | 7.99 us at every corner | race bench, extracted column, five corners (limit 10 us at ss) |
+| Winning latch set after the race start | 2.71 to 2.98 us | race bench, extracted column, five corners |
+| One active cell against seven empty columns, trip after the race start | 5.86 to 6.71 us | race bench, extracted column, five corners |
 
 ![One race at tt](datasheet_race.png)
 
@@ -180,24 +200,26 @@ prediction.
 
 ## 6 Logic
 
-Only the period counter (four phase bits and the precharge flop) is clocked in every cycle in
+Only the period counter (three phase bits and the precharge flop) is clocked in every cycle in
 normal operation. The other registers sit behind four latch-based clock gates of the kit
 (sg13g2_lgcp_1), each open only in the cycles in which its group loads.
 
 | Register group | Bits | Clock | Loads |
 |---|---|---|---|
-| phase, precharge | 5 | clk | every cycle |
+| phase, precharge | 4 | clk | every cycle |
 | start_sync, start_pending, boost | 5 | request gate | until calibration is done |
-| code (trim), sar, cal, cal_done, cal_fail, trial_bit, elapsed, ref_seen | 44 | calibration gate | at the end of each calibration period |
+| code (trim), sar, cal, cal_done, cal_fail, trial_bit, elapsed (watchdog), ref_seen | 45 | calibration gate | at the end of each calibration period |
 | xb, half | 11 | period gate | at every period end |
-| valid, none, winner | 5 | read-out gate | at every period end after calibration |
+| valid, none, winner, dead race (fault) | 6 | read-out gate | at every period end after calibration |
 
 The logic was checked by the runs below.
 
 | Check | Result | Run |
 |---|---|---|
-| Verilator bench around a behavioural column model (calibration to the codes that known offsets ask for, the ready test and its repeat, cal_fail, read-out, tie, empty array, reset in a race) | 109 checks, 0 failed | logic bench, sign-off run |
-| Icarus reset test, outputs sampled after reset | 4,141 samples, 0 unknown | logic bench, sign-off run |
+| Verilator bench around a behavioural column model (calibration to the codes that known offsets ask for, the ready test and its repeat, read-out, the reference alone (none), nothing fired (fault), a column stuck on and one stuck off (fault with cal_done), the watchdog with the reference firing in search race 30 only (cal_fail at 40 periods), a tie, reset in a race) | 127 checks, 0 failed | logic bench, sign-off run |
+| Icarus reset test on the RTL, outputs sampled after reset | 2,071 samples, 0 unknown | logic bench, sign-off run |
+| The same reset test on a Yosys netlist mapped to the kit's cells, with the kit's cell models; its outputs must repeat the RTL's sample by sample | 2,071 samples, 0 unknown, no difference | logic bench, sign-off run |
+| The reset test on a copy with start_pending's reset left out (planted fault logic_reset_missing) | caught by logic_reset: 0 unknown outputs on the RTL, 53 on the gates | tests/logic/run.sh on a patched copy, 2026-12-25; fault run of the sign-off run |
 | Whole IP through ngspice's d_cosim | every race row met | race, trim, column and rank benches |
 
 The kit's OpenROAD flow (flow/flow.py) places and routes treslide_ctrl and times it at the slow
@@ -205,44 +227,104 @@ The kit's OpenROAD flow (flow/flow.py) places and routes treslide_ctrl and times
 
 | Figure | Value |
 |---|---|
-| Setup slack, worst corner | 798.3 ns |
-| Hold slack, worst corner | 0.127 ns |
+| Clock period | 2 us (500 kHz) |
+| Setup slack, worst corner | 1,597.2 ns |
+| Hold slack, worst corner | 0.117 ns |
 | Routing and DRC violations | 0 |
-| Core area of the cells | 7,007 um2 (491 cells) |
-| Supply current, typical, one decision per period | 1.009 uA (the project's stretch limit of 1 uA is missed) |
+| Core area of the cells | 7,361 um2 (528 cells) |
+| Supply current, typical, one decision per period | 0.604 uA (the project's stretch limit of 1 uA is met) |
+| of it, leakage | 0.073 uA |
+| Supply current, fast library corner | 0.735 uA |
 
 ## 7 Model
 
-The Python model (model/treslide_model.py) predicts each column's crossing time from its count, and
-the error rate against the margin between the two highest columns after trim. Its parameters come
-from block runs that the model bench makes at each corner: the unit current and its mismatch, the
-sink's exponential slope and its mismatch, the ramp start and slope, the summing-line capacitance
-and detector trip, the latch and inhibit delays, the vbp excursion in a race, and the summing-line
-noise. The noise is an estimate from .noise at the operating point, because ngspice has no periodic
-noise analysis.
+The Python model (model/treslide_model.py) predicts each column's detector trip from its count and
+trim code, and the error rate against the margin between the two highest columns after trim. Its
+parameters come from block runs that the model bench makes at each corner: the unit current and its
+mismatch, the sink's current and its drain and gate capacitances over a grid of gate and drain
+voltages (model/decks/sink.sp), the ramp as the simulated table of a deck with the drawn column and
+eight stand-in sinks on the ramp, the summing-line capacitance and detector trip, the leakage of an
+off row against the line voltage, the latch and inhibit delays, the vbp excursion in a race, and the
+summing-line noise. The noise is an estimate from .noise at the operating point, because ngspice has
+no periodic noise analysis. The figures below are the model bench's in the sign-off run; the
+crossings of the extracted column come from the bench's own column deck, in which the drawn column
+races alone at count 5 and at count 1, at mid-code.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Crossing at count 5, extracted column, us | 3.45 | 3.46 | 3.23 | 3.34 | 3.65 |
-| Crossing at count 5, model, us | 3.33 | 3.33 | 3.19 | 3.21 | 3.57 |
-| Model against transistors, % (limit 5) | 3.35 | 3.60 | 1.32 | 3.99 | 2.07 |
+| Trip at count 5, extracted column, us | 3.45 | 3.46 | 3.23 | 3.34 | 3.65 |
+| Trip at count 5, model, us | 3.42 | 3.41 | 3.27 | 3.28 | 3.64 |
+| Model against transistors at count 5, % (limit 5 either way) | -0.91 | -1.50 | +1.19 | -1.78 | -0.13 |
+| Trip at count 1, extracted column, us | 6.42 | 6.47 | 5.83 | 6.19 | 6.84 |
+| Trip at count 1, model, us | 6.40 | 6.41 | 5.91 | 6.14 | 6.86 |
+| Model against transistors at count 1, % (limit 5 either way) | -0.36 | -0.95 | +1.50 | -0.77 | +0.33 |
+| Unit source current, nA | 10.11 | 10.06 | 10.15 | 10.10 | 10.12 |
 | Unit mismatch sigma, % | 2.04 | 2.23 | 1.78 | 2.23 | 1.78 |
 | Sink mismatch sigma, % | 1.56 | 1.68 | 1.38 | 1.69 | 1.38 |
-| Summing-line capacitance from its charging rate, devices included, fF | 32.0 | 32.1 | 32.3 | 32.0 | 32.3 |
+| Ramp slope of the model's ramp deck, mV/us | 18.84 | 18.68 | 19.29 | 19.32 | 18.08 |
+| Summing-line capacitance from its charging rate, devices included, fF | 32.0 | 32.1 | 32.5 | 32.0 | 32.4 |
 | Detector trip, mV | 392 | 502 | 273 | 458 | 314 |
-| Latch delay after the detector, ns | 0.61 | 1.10 | 0.40 | 0.84 | 0.51 |
-| vbp excursion in a race, mV | 6.30 | 5.79 | 6.72 | 5.84 | 6.34 |
-| Summing-line noise at the trip, mV rms (estimate) | 4.81 | 5.21 | 4.05 | 5.06 | 4.39 |
-| Noise as timing jitter, counts rms (estimate) | 0.018 | 0.016 | 0.021 | 0.017 | 0.020 |
-| Count spacing at count 5, us | 0.56 | 0.56 | 0.57 | 0.54 | 0.62 |
-| Error rate at a margin of 0.25 count | 2.8e-3 | 4.0e-3 | 1.9e-3 | 4.2e-3 | 1.7e-3 |
-| Error rate at a margin of 0.5 count | 1.8e-8 | 7.8e-8 | 3.0e-9 | 9.2e-8 | 1.8e-9 |
-| Error rate at a margin of 1 count | 5.8e-26 | 1.9e-23 | 2.3e-29 | 3.1e-23 | 4.9e-30 |
+| Latch delay after the detector, ns | 0.61 | 1.09 | 0.40 | 0.84 | 0.51 |
+| Inhibit delay, ns | 1.11 | 1.93 | 0.76 | 1.53 | 0.91 |
+| vbp excursion in a race, mV | 5.37 | 4.91 | 5.78 | 4.97 | 5.31 |
+| Leakage of an off row holding a one (one off switch), nA | 2.0e-3 | 2.2e-5 | 3.5e-1 | 2.1e-3 | 4.9e-3 |
+| Summing-line noise at the trip, mV rms (estimate) | 4.84 | 5.21 | 4.17 | 5.06 | 4.46 |
+| Noise as timing jitter, counts rms (estimate) | 0.019 | 0.018 | 0.022 | 0.019 | 0.019 |
+| Count spacing at count 5, mid-code (8), us | 0.514 | 0.489 | 0.521 | 0.475 | 0.578 |
+| Count spacing at count 5, code 10, us | 0.509 | 0.484 | 0.512 | 0.471 | 0.569 |
+| Error rate at a margin of 0.25 count | 2.9e-3 | 4.5e-3 | 2.2e-3 | 4.6e-3 | 1.6e-3 |
+| Error rate at a margin of 0.5 count | 2.1e-8 | 1.1e-7 | 4.7e-9 | 1.2e-7 | 1.7e-9 |
+| Error rate at a margin of 1 count | 9.1e-26 | 4.6e-23 | 8.0e-29 | 6.4e-23 | 4.3e-30 |
+
+In the race the sink sits in triode or moderate inversion, and its drain capacitance (up to 71 fF
+at tt) exceeds the summing line's own. As the ramp falls, its gate draws charge out of the line
+through that capacitance, which the model now carries from the sink grid. The design review's
+check with the simulated ramp in place of the fitted line and without that charge read the model's
+trip at count 5 4.4% early at tt.
+
+The count spacing is the difference between the trips at counts 5 and 6. At mid-code the model
+gives 0.514 us at tt, and at code 10, where the race bench's columns calibrate, 0.509 us. The trim
+bench measures 0.37 to 0.51 us over its 16 seeds, 0.43 us on average (whole IP, five and six rows
+after calibration, every column racing at once, trim codes 6 to 13). The first release's model gave
+0.56 us at tt from its fitted ramp, above every seed's spacing; with the simulated ramp the model's
+spacing lies at the top of the seeds' range. The model's column deck races the drawn column alone
+against stand-in sinks, while in the trim bench all eight columns and the reference race together
+and share the ramp and vbp. The remaining difference of about a sixth against the seeds' average
+has not been traced to a term by a run. The model turns the noise's timing jitter into counts
+through this spacing, so if the trim bench's spacing is the IP's, the noise term of the error rate
+against margin is a sixth too small; the mismatch terms are in units and do not depend on it.
 
 The error rate is the probability that the runner-up trips first, or within the inhibit delay of
 the top column, for two columns of five active units on rows drawn at random. Each column keeps the
 unit mismatch of the rows in which its race differs from the calibration rows, a trim residual of
 0 to 1 LSB, and the noise of its last calibration race and of the race itself.
+
+The none and one-against-none rates are estimates of the model, for the decisions of an empty
+array and of a single active cell against an empty array. A column at count N reads
+(N + 1) + (r - 1)(N - 5) units after calibration, where r is its sink's current against the
+reference's, so the sink mismatch enters as a gain error of |N - 5| sigma(ln r) units. The other
+terms are the unit mismatch of the five calibration rows, the trim residual of 0 to 1 LSB, the
+noise of the last calibration race and of the decision race, and the leakage of the off switches
+in the worst pattern (every row off, the losing side's cells holding ones and the winning side's
+zeros).
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Sink gain, sigma(ln r), % | 2.20 | 2.38 | 1.95 | 2.39 | 1.95 |
+| none: sigma of the decision, units | 0.132 | 0.142 | 0.119 | 0.142 | 0.118 |
+| none: worst margin, units | 0.498 | 0.499 | 0.267 | 0.498 | 0.496 |
+| none: worst margin in sigma | 3.78 | 3.52 | 2.24 | 3.50 | 4.22 |
+| none: error rate (estimate) | 1.9e-5 | 6.0e-5 | 4.0e-3 | 6.6e-5 | 2.5e-6 |
+| one against none: sigma of the decision, units | 0.114 | 0.123 | 0.104 | 0.123 | 0.102 |
+| one against none: worst margin, units | 0.373 | 0.373 | 0.131 | 0.372 | 0.371 |
+| one against none: worst margin in sigma | 3.26 | 3.04 | 1.26 | 3.02 | 3.62 |
+| one against none: error rate (estimate) | 1.3e-4 | 3.2e-4 | 3.9e-2 | 3.5e-4 | 2.9e-5 |
+
+The two decisions stand on the half unit of the reference, and their rates are highest at ff,
+where the off-switch leakage is largest (design review, row D4, which the next step of the
+release takes up). The race bench reads both decisions
+at the five corners without mismatch (section 4); the trim bench reads the empty array on 16
+mismatch seeds at tt.
 
 ![Error rate against margin](datasheet_error_rate.png)
 
@@ -270,3 +352,21 @@ kit's DRC deck and LVS, and its extracted netlist is the column of every whole-c
   transistor benches run the RTL through d_cosim, and the routed netlist was simulated in Icarus
   only to give the power report its activity.
 - Counts 9 and 10 are ranked at ss only (stretch row).
+- The specification's own script for LU.b and the wide-metal spacings is not written. The kit's
+  DRC deck, which the drawn column passes, holds both rules, and a script of the project's own
+  would judge again what that deck judges (design review, row P4). The planted layout fault
+  breaks LU.b and is caught by that DRC.
+- The race bench ran once at the crossings of supply, temperature and passives (doc/crossings.md).
+  At ss 1.32 V 70 C the reference did not trip within the idle race and the logic read fault
+  instead of none (doc/failures/reference_late_hot.md), and two crossings stopped with "Timestep
+  too small" (below). The five sign-off corners are met.
+- The none and one-against-none error rates are estimates of the model. No bench runs those
+  decisions on mismatch seeds but the trim bench's empty race (16 seeds at tt). At ff 1.32 V 70 C
+  the model gives 4.0e-3 and 3.9e-2 for them (section 7), from the off switches' leakage, rates
+  that a product could not accept, and the next step of the release takes that leakage up
+  (design review, row D4).
+- The race bench runs with a largest step of 120 ns. At 100 and 80 ns it stopped with "Timestep
+  too small" at ss in the idle race, where the eight identical columns trip together, and with
+  120 ns it still stops at two of the nine crossings (doc/failures/idle_race_timestep.md).
+- The highest summing line at the fall of rst in the race bench reads up to 39.4 mV (fs) against
+  -3.05 to -0.61 mV in the first release, and the cause has not been isolated in a run.

@@ -19,5 +19,6 @@ schematic", because the reference column uses the cell, trim and latch, which st
 The configuration lists the drawn column alone, and gives the column's own schematic as four files
 (the column, cell, trim and latch), which LVS needs. The bench includes the other blocks itself, so
 they are its schematic fixture, as the reference is meant to be. `signoff sim` then reported
-column_rank_6_7 met on the extracted netlists, and the sign-off runs of 245608f and c37a20a
-passed the configuration.
+column_rank_6_7 met on the extracted netlists (the corner and commit of that run are not
+recorded), and the sign-off runs of 245608f and c37a20a (`.ci/run` on clean clones, 2026-12-25,
+column bench at the five corners on the extracted column) passed the configuration.

@@ -3,8 +3,9 @@
 ## 1 What failed
 
 With the library built by `ngspice vlnggen` as installed, pre stayed low during reset and pre,
-cal, boost and xb3 read wrong values in the cosim smoke deck, while the same logic was correct
-in Icarus.
+cal, boost and xb3 read wrong values in the cosim smoke deck (tests/ctrl/cosim_smoke.sp), while
+the same logic was correct in Icarus. These runs were made before the first cut, whose commit
+(b46d512, 2026-12-24) already holds the fix, and their date is not recorded.
 
 ## 2 Cause
 

@@ -5,7 +5,9 @@
 A column with one active cell must beat an empty array, in which the reference carries its 1.5
 units and every other column only its trim. With the first timing (3 us precharge, 7 us race) no
 bench ran that case. A column bench of that pattern at tt and fs 1.32 V 70 C (schematic,
-2026-12-24, count one in column 0, the reference empty with its half unit on) gave:
+2026-12-24, count one in column 0, the reference empty with its half unit on) gave the trips
+below. The run predates commit 4abda94, which added this race to the column bench, and the commit
+it ran on is not recorded.
 
 | Corner | Column 0 trips after the race start | Outcome |
 |---|---|---|
@@ -18,14 +20,16 @@ Column 0 carries one unit and its trim (code 7, 1.875 units at tt). Its sink fal
 replica's 12 units to 1.875 units as the ramp drops about 100 mV, because the sink is moderately
 inverted near the top of the ramp (sink_inversion.md). At 20 mV/us that takes 5 us. The summing
 line then needs another 1.9 us to reach the detector's trip on the slowly growing excess current.
-At 70 C n U_T is 15% larger, and both terms grow with it.
+The two terms make up the 6.9 us of the tt run above. At 70 C n U_T is 15% larger, and both terms
+grow with it.
 
 ## 3 Fix
 
 The precharge is now two clock cycles and the race eight, in the same 10 us period. The ramp
 still needs under 1 us to return to the replica level after a full race, and the summing lines
-and latches reset within nanoseconds, so 2 us of precharge is enough. With the 8 us race the
-column bench's last race gave, in the sign-off run of commit c30fbd4 (schematic, 2026-12-24):
+and latches reset within nanoseconds, so 2 us of precharge is enough. The runs that gave these
+two reset times are not recorded. With the 8 us race the column bench's last race gave, in the
+sign-off run of commit c30fbd4 (`.ci/run` on a clean clone, schematic, reltol 1e-4, 2026-12-24):
 
 | Corner | Column 0 trips after the race start | Outcome |
 |---|---|---|

@@ -5,17 +5,20 @@
 The plan budgets 8 CPU-minutes for a race run, 4 for a trim seed, 3 for the column and rank runs,
 and 200 CPU-minutes for the whole sign-off. The first cut took 25 CPU-minutes a race run and 27 to
 31 a trim seed, and the whole sign-off took 608 CPU-minutes (1 h 22 min of wall time on eight
-cores). The corners work gates a trim seed at 1,000 CPU-s at tt and the whole `.ci/run` at 60
-minutes of wall time.
+cores). The whole sign-off and the trim seeds are the `.ci/run` of commit 9579f39 on a clean clone
+(2026-12-24, schematic, trim at tt on 16 seeds). Which race run of that day gave the 25
+CPU-minutes is not recorded. The corners work gates a trim seed at 1,000 CPU-s at tt and the whole
+`.ci/run` at 60 minutes of wall time.
 
 ## 2 Cause
 
 The whole circuit holds about 1,500 PSP transistors, and ngspice spends 86% of a run evaluating
-them, so the cost is devices times Newton iterations. The timepoints are set by the detector and
-latch events of every race, by the clock edges, and by two settings. Every deck holds
-chgtol=1e-17, which the latches need (latch_bench_chgtol.md). Where an XSPICE device is present
-ngspice also cuts trtol from 7 to 1 for the whole circuit, which the latch bench alone (no XSPICE
-device) does not see.
+them, so the cost is devices times Newton iterations. The 86% comes from a race run at tt on the
+schematic first cut, the run that the design review results give in row C1, and its commit is not
+recorded. The timepoints are set by the detector and latch events of every race, by the clock
+edges, and by two settings. Every deck holds chgtol=1e-17, which the latches need
+(latch_bench_chgtol.md). Where an XSPICE device is present ngspice also cuts trtol from 7 to 1 for
+the whole circuit, which the latch bench alone (no XSPICE device) does not see.
 
 A profile of trim seed 1 at tt (reltol 3e-4, `write` of the time vector from a copy of the run's
 deck, 2026-12-24) took 1,302 CPU-s for 124,674 Newton iterations, 31,607 accepted and 10,417
@@ -26,12 +29,16 @@ pulses of about 290 timepoints each. The rest, about 36 a microsecond, follows t
 nothing else moves. A race after calibration takes 2,000 to 2,900 timepoints, nearly all of them in
 the 100 ns in which the nine detectors fire, and every fired detector disturbs vbp and the shared
 lines, so each trip costs about 200 timepoints in the whole IP against about 60 in the column bench.
+The profile ran on the schematic, and the commit of the copied run is not recorded, nor is the
+column bench run behind the figure of 60.
 
 ## 3 Levers measured
 
 Each lever was run alone on the column bench at tt (schematic, 2026-12-24, `signoff sim
 signoff/treslide.toml column --corner tt_1p20V_27C` on a scratch copy, ten runs sharing eight
-cores, CPU time from ngspice's `rusage`). Every figure of the bench stayed the same.
+cores, CPU time from ngspice's `rusage`). Every figure of the bench stayed the same. The present
+settings were reltol 1e-4 with kit buffers at the logic's pins. The runs came in with commit
+4abda94, and the commit they ran on is not recorded.
 
 | Lever | CPU-s | Timepoints | Rejected | Against present |
 |---|---|---|---|---|
@@ -49,13 +56,19 @@ their decisions in the first period after calibration. The trim bench runs 106.5
 The column and rank benches wrote all ten rows at each of their four writes, 40 wordline pulses
 against the 22 that change a cell. Rows that already hold their new weights are now skipped, as a
 write controller would, which took the column bench at tt and ff from 87,680 and 88,514 Newton
-iterations to 80,479 and 81,159, with the same figures (one active cell trip within 0.4 ns).
+iterations to 80,479 and 81,159, with the same figures (one active cell trip within 0.4 ns). The
+change went in with commit 8839331. The ff run before it is the reltol 3e-4 reference of attempt 6
+(schematic, 2026-12-24), and the netlist, date and options of the other three runs are not
+recorded.
 
 ## 4 Attempts with looser settings
 
 Each attempt ran the race bench at the five corners and compared every detector trip of the
 pattern race, from the race start, with a run of the present settings. The gate is 1% of a count
-spacing, about 3.8 ns.
+spacing, about 3.8 ns, taken from the 0.38 us count spacing of the trim bench at tt (schematic,
+2026-12-24, empty_race_reference.md). Attempts 1 to 4 ran on the schematic on 2026-12-24.
+Attempts 1 and 2 came in with commit 4abda94, attempts 3 and 4 with c30fbd4 and ad9203f, and
+where a run's own commit is not named below it is not recorded.
 
 1. reltol 3e-4, trtol 7, kit inverters and the digital clock: "Timestep too small" at sf
    (71.0 us) and fs (71.4 us).
@@ -71,28 +84,34 @@ spacing, about 3.8 ns.
    is about 5 ns there) with 27% fewer timepoints, and the latch bench at ss moved its detector by
    1 ns and still blocked the later column. abstol=1e-14 with chgtol=1e-16 stopped at tt at
    26.5 us. The whole sign-off with reltol 3e-4 (`.ci/run` at 4abda94) then stopped in 2 of the
-   16 trim seeds, at 24.5 us and 66.5 us, both clock edges. That run still had the kit
-   inverters of attempt 4.
+   16 trim seeds, at 24.5 us and 66.5 us, both clock edges (which seeds is not recorded). That run
+   still had the kit inverters of attempt 4. The race runs of this attempt were made before
+   commit 4abda94, which first set reltol 3e-4, and the bench of the stop at 26.5 us is not
+   recorded.
 
 4. Kit inverters at the logic's pins, with the present tolerances: the race and column benches
-   passed at the five corners and `make crossings` at nine crossings, but the whole sign-off
-   (`.ci/run` at b4348d9) stopped in trim seed 2 at 24.5 us and seed 6 at 44.5 us, each a few
-   nanoseconds after a period edge, where every pin driver switches. With kit buffers seed 2 ran
-   past that point (a scratch run of seeds 1 and 2), and a larger Newton limit (itl4=100) with the
-   inverters did not. The pins keep their kit buffers.
+   passed at the five corners and `make crossings` at nine crossings (the commit of these passing
+   runs is not recorded), but the whole sign-off (`.ci/run` at b4348d9) stopped in trim seed 2 at
+   24.5 us and seed 6 at 44.5 us, each a few nanoseconds after a period edge, where every pin
+   driver switches. With kit buffers seed 2 ran past that point (a scratch run of seeds 1 and 2),
+   and a larger Newton limit (itl4=100) with the inverters did not. The commit of those two scratch
+   runs is not recorded. The pins keep their kit buffers.
 
 The digital clock printed the d_cosim warning at the present settings as well, so the logic keeps
 its analog clock through an adc_bridge.
 
 5. reltol 3e-4 with kit buffers: trim seeds 1 to 8 (`signoff sim signoff/treslide.toml trim
-   --corner tt_1p20V_27C --samples 8`), seeds 2 and 6 among them, all completed at 1,560 to
-   1,721 CPU-s each, past the points where attempts 3 and 4 had stopped.
+   --corner tt_1p20V_27C --samples 8` on the schematic, configuration of commit ad9203f,
+   2026-12-24), seeds 2 and 6 among them, all completed at 1,560 to 1,721 CPU-s each, past the
+   points where attempts 3 and 4 had stopped.
 
 The runs of attempts 6 to 8 were made on 2026-12-24 on the schematic, each from a copy of a run
-folder of `signoff sim` with only the `.option` line changed. Several ran at once on the eight
-cores, so their CPU times are only a guide; the Newton iterations are exact. The column bench ran
-at ff (one active cell trip `r_t_one`, the latest decision of the bench), the latch bench at the
-five corners (`signoff sim` with the latch bench added to a scratch copy of the configuration).
+folder of `signoff sim` with only the `.option` line changed. Their present settings, reltol 3e-4
+with Gear and kit buffers, are the configuration of commit ad9203f, and the results led to commit
+8839331. Several ran at once on the eight cores, so their CPU times are only a guide; the Newton
+iterations are exact. The column bench ran at ff (one active cell trip `r_t_one`, the latest
+decision of the bench), the latch bench at the five corners (`signoff sim` with the latch bench
+added to a scratch copy of the configuration).
 
 6. The integration method and reltol, column bench at ff, against reltol 3e-4 with Gear
    (88,514 iterations):
@@ -108,7 +127,7 @@ five corners (`signoff sim` with the latch bench added to a scratch copy of the 
    | Gear, reltol 1e-3 | 63,114 | 0.71 | +8.3 ns |
 
    `newtrunc` and `maxord=3` changed no count, and a 500 ns maximum step and abstol 1e-14 changed
-   less than 1% on a 30 us copy of the bench.
+   less than 1% on a 30 us copy of the bench (at ff, like the table).
 
 7. The latch bench holds no XSPICE device, so it runs at ngspice's default trtol of 7, seven times
    looser than the whole-circuit benches. There the trapezoidal rule at reltol 3e-4 set the losing
@@ -132,14 +151,16 @@ side by side, and Gear at reltol 5e-4 with abstol 1e-15, chgtol 1e-17 and trtol 
 configurations (attempts 6 to 8). Kit buffers at the logic's pins and the analog clock stay as
 they were. With these settings the race bench at tt on the extracted column took 850 CPU-s for
 88,142 Newton iterations, and trim seed 1 took 1,023 CPU-s for 108,761 iterations, each run alone
-(`signoff sim`, 2026-12-25).
+(`signoff sim`, 2026-12-25, before the sign-off run of 245608f). The commit of these two runs is
+not recorded.
 
 The sign-off run of 245608f (`.ci/run` on a clean clone, 2026-12-25, both configurations side
-by side on the eight cores) took 69.3 minutes of wall time and 8.5 CPU-hours of ngspice. Its 16
-trim seeds took 1,298 to 1,420 CPU-s each for 105,702 to 112,826 iterations, its five race runs
-1,033 to 1,092 CPU-s, and its ten column runs 285 to 335 CPU-s (README.md, section 2). The trim
-seeds ran in two rounds of eight and set the wall time. The CPU times in the shared run are 22
-to 39% above those of the race and trim runs made alone (850 and 1,023 CPU-s at tt).
+by side on the eight cores, extracted column in every whole-circuit bench) took 69.3 minutes of
+wall time and 8.5 CPU-hours of ngspice. Its 16 trim seeds at tt took 1,298 to 1,420 CPU-s each
+for 105,702 to 112,826 iterations, its five race runs 1,033 to 1,092 CPU-s, and its ten column runs
+285 to 335 CPU-s (README.md, section 2). The trim seeds ran in two rounds of eight and set the wall
+time. The CPU times in the shared run are 22 to 39% above those of the race and trim runs made
+alone (850 and 1,023 CPU-s at tt).
 
 Both gates of the corners work stay missed after the eight attempts above: a trim seed at 1,000
 CPU-s or less at tt, and the whole `.ci/run` within 60 minutes. Every tolerance lever beyond
@@ -147,3 +168,20 @@ reltol 5e-4 with Gear loosens the step control at the logic's clock edges, where
 step back, and the runs then stopped in some corner or seed. Not tried: starting the trim bench's
 calibration 5 us earlier, and presetting the trim bench's weights by initial conditions, which
 would drop the all-ones write that the specification gives the bench.
+
+## 6 The second release's first step
+
+The logic's clock went to 500 kHz (half the clock edges), the models configuration stopped running
+the column bench, and the column and rank benches end after their second ranking race, while the
+race bench gained two periods (the idle race and the one-cell race) and ten microseconds. The
+clean-clone run of 63b8b40 (`.ci/run`, 2026-12-25 17:59 UTC, both configurations side by side on
+the eight cores, extracted column) took 56.8 minutes of wall time and 6.6 CPU-hours of ngspice in
+its benches. Its 16 trim seeds took 988 to 1,162 CPU-s each, its five race runs 982 to 1,040 CPU-s
+and its five column runs 251 to 260 CPU-s (README.md, section 2). Three clean-clone runs of the
+same benches earlier that day, before they were committed as they stand, took 59.4, 64.0 and 62.0
+minutes with the same figures (the first of them 1,083 to 1,196 CPU-s a trim seed). The gate of
+60 minutes for the whole run was met by two of the four runs and missed by two. The machine's speed varied by a
+fifth between runs of the same design on the same day (a clean-clone run of 8f8320a took 79.5
+minutes against 64.0 to 71.2), so the gate is not held. The gate of 1,000 CPU-s a trim seed is still
+missed (14 of the 16 seeds over it in the run of 63b8b40): seeds 1 and 2 took 1,188 and 1,156 CPU-s at tt against 1,223 and 1,212 before the change,
+six runs side by side with one more run on the machine for most of that time.

@@ -8,25 +8,28 @@ seeds at tt (`signoff sim signoff/treslide.toml trim --corner tt_1p20V_27C --sam
 2026-12-24) no empty column tripped, but the reference tripped only 6.75 to 6.92 us after the
 start of the 7 us race in three seeds and not at all in the fourth. With the read-out of the time
 (none = reference fired and no column fired) that fourth seed reported neither valid nor none.
+These seeds ran before commit 9579f39, which changed the read-out, and the commit they ran on is
+not recorded.
 
 ## 2 Cause
 
 A column trips at tau ln(12 I_u / I) after the race starts, plus the time its summing line takes
-to charge to the detector's trip (about 0.34 V) on the growing excess current. At 1.5 units both
-terms are long: in the same runs a five-row column (6 units) trips 3.9 us into the race and a
-six-row column 3.5 us, so the count spacing near count 5 is 0.38 us against the 0.22 us of the
-plan, and the detection delay, which grows as 1/sqrt(I), takes most of the race at 1.5 units.
+to charge to the detector's trip (about 0.34 V, from a run that is not recorded) on the growing
+excess current. At 1.5 units both terms are long: in the same runs a five-row column (6 units)
+trips 3.9 us into the race and a six-row column 3.5 us, so the count spacing near count 5 is
+0.38 us against the 0.22 us of the plan, and the detection delay, which grows as 1/sqrt(I), takes
+most of the race at 1.5 units.
 
 ## 3 Fix
 
 The logic now reports none whenever no column fired, whether the reference tripped or the race
 ended with no latch set; valid still needs exactly one column and no reference. A column with one
 active cell (2 units at mid-code) is expected to trip before the reference's 1.5 units, but that
-has not been simulated. The reference itself still trips late in the race; a lower detector trip
-or a lighter summing line, which would bring the low counts into the race, is left to the
-corner work, and the trim bench prints `empty_ref_tripped` and `empty_columns_tripped` so that it
-stays visible.
+had not been simulated when this note was written (count_one_late.md gives the later runs). The
+reference itself still trips late in the race; a lower detector trip or a lighter summing line,
+which would bring the low counts into the race, is left to the corner work, and the trim bench
+prints `empty_ref_tripped` and `empty_columns_tripped` so that it stays visible.
 
-In the whole sign-off run of 2026-12-24 (`.ci/run`, 16 seeds at tt, schematic) no empty column
-tripped in any seed, the reference tripped before the end of the race in 8 of the 16, and the logic
-reported none in all 16 (row `empty_pattern` met).
+In the whole sign-off run of 2026-12-24 (`.ci/run` of commit 9579f39 on a clean clone, seeds 1 to
+16 at tt, schematic) no empty column tripped in any seed, the reference tripped before the end of
+the race in 8 of the 16, and the logic reported none in all 16 (row `empty_pattern` met).

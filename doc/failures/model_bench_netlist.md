@@ -14,4 +14,8 @@ which is flat. The model's decks also instantiate the bias, ramp, inhibit and a 
 
 model/bench.py writes an include file of the schematics in ip/ for every block that the netlist
 does not define, and every model deck includes it after the netlist. The rerun completed at tt with
-crossing_error_pct 3.35%, and at the five corners with 1.3 to 4.0%.
+crossing_error_pct 3.35%, and at the five corners with 1.3 to 4.0%. The rerun at tt was a
+`signoff sim` of 2026-12-25 that compares the model with the extracted column, and its commit is
+not recorded. Whether the five-corner range comes from further reruns or from the sign-off run of
+245608f is not recorded either. That sign-off run (extracted column, 2026-12-25) gave the same
+3.35% at tt and the same range.

@@ -1,0 +1,50 @@
+# The reference tripping after the race when hot
+
+## 1 What failed
+
+With every row off, the reference (empty, with its half unit on) must trip within the 8 us race so
+that the logic reads none. In the race bench at the crossing ss 1.32 V 70 C (`signoff sim
+mk/crossings.toml race -j 8` on the benches as committed in 63b8b40, extracted column, 2026-12-25) no
+detector tripped within the idle race, and the logic raised fault (nothing fired) instead of none.
+The row idle_none is held at the five sign-off corners, where it was met in the clean-clone run of
+63b8b40; the crossings are outside the sign-off.
+
+The reference's trip in the idle race, after the race start, in the same runs and in the
+clean-clone run of 63b8b40 (five corners):
+
+| Condition | Reference trips after the race start (us) |
+|---|---|
+| ff 1.32 V 70 C | 6.61 |
+| ff 1.32 V 0 C | 6.66 |
+| ff 1.08 V 70 C | 6.81 |
+| tt 1.08 V 0 C | 6.79 |
+| tt 1.32 V 0 C | 6.88 |
+| sf 1.08 V 0 C | 6.94 |
+| ff 1.32 V 70 C, passives wcs | 7.00 |
+| ss 1.08 V 0 C | 7.19 |
+| tt 1.20 V 27 C | 7.20 |
+| fs 1.32 V 70 C | 7.68 |
+| tt 1.08 V 70 C | 7.76 |
+| tt 1.32 V 70 C | 7.83 |
+| ss 1.32 V 70 C | not within the race (8 us) |
+
+In the one-cell race of the same run at ss 1.32 V 70 C the reference tripped 7.97 us into the race,
+and column 3 with its single cell at 7.10 us, so that decision was read right with 0.03 us to spare.
+
+## 2 Cause
+
+The reference carries one and a half units against a sink that starts at the replica's twelve
+units. Its line can charge only once the ramp has brought the sink below that current, about
+n U_T ln(12 / 1.5) of ramp, and then needs the time to charge the line to the detector's trip on
+the small excess. Both terms grow with n U_T, so the hot conditions are the slow ones (as for the
+single cell, doc/failures/count_one_late.md). At ss 1.32 V 70 C the sum passes the 8 us race; why
+the slow nFETs add to the hot conditions' delay there has not been separated by a run. The case of a single
+active cell is the same with a little more current, and it is 0.8 to 0.9 us earlier.
+
+## 3 Fix
+
+Not made in this step. The next step of the release (the column's margins) resizes the sink, the
+ramp's discharge and the reference, and holds idle_none at every corner; the crossings must then
+show the reference tripping within the race with margin at the hot conditions as well. The levers
+are the ramp's total fall within the race (its slope or the race's length) and the reference's
+current; none was tried here.
