@@ -332,7 +332,8 @@ repair them.
        after.
        The 60-minute gate of row P1 was met by 3.2 minutes in that run, and of three earlier
        clean-clone runs of the same benches it was met by one (59.4 minutes) and missed by two
-       (64.0 and 62.0 minutes); the 1,000 CPU-s gate for a trim seed is missed by 14 of the 16
+       (64.0 and 62.0 minutes), and a later clean-clone run of the documents' commit 5380086
+       missed it (64.3 minutes, same figures); the 1,000 CPU-s gate for a trim seed is missed by 14 of the 16
        seeds (988 to 1,162 CPU-s; doc/failures/cpu_budget.md, section 6).
    * - F1
      - Reading the latches at each race edge would catch a single active cell, which latches 5.6

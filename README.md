@@ -58,7 +58,10 @@ Three clean-clone runs of the same benches, circuits and logic earlier that day,
 16:46 UTC, before these were committed as they stand, took 59.4, 64.0 and 62.0 minutes, passed
 both configurations and gave every figure of the benches exactly as this run; only the CPU times
 moved (in the first two of them, trim seeds 1,069 to 1,274 CPU-s, race runs 959 to 1,038 CPU-s,
-6.9 and 7.0 CPU-hours of ngspice in the benches). The specification aims at 30 minutes for CI; the run misses that aim, and meets
+6.9 and 7.0 CPU-hours of ngspice in the benches). A clean-clone run of the next commit, 5380086,
+which changed only the documents, started 19:59 UTC the same day, passed both configurations with
+the same figures and took 64.3 minutes (trim seeds 1,124 to 1,288 CPU-s, race runs 1,058 to 1,122
+CPU-s, 7.3 CPU-hours of ngspice in the benches). The specification aims at 30 minutes for CI; the run misses that aim, and meets
 the 85 minutes that this step of the release allows. Corners are those of signoff/treslide.limits.toml: tt
 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C.
 
@@ -189,7 +192,7 @@ machine later that day, so the machine's speed varies by about a fifth. The spec
 30 minutes is missed, and the ceiling of 85 minutes for this step is met. Of the two CPU gates of
 the corners work, the whole run within 60 minutes was met by this run by 3.2 minutes and by the first of the
 three earlier runs of the same benches by 0.6 minutes, and missed by the other two (64.0 and 62.0
-minutes), so it is not held; a trim seed at 1,000 CPU-s or less at tt is missed (988 to 1,162
+minutes) and by the later run of 5380086 (64.3 minutes), so it is not held; a trim seed at 1,000 CPU-s or less at tt is missed (988 to 1,162
 CPU-s in the run, 14 of the 16 seeds over 1,000; doc/failures/cpu_budget.md, section 6).
 
 The logic's clock at 500 kHz, the column runs dropped from the models configuration and the added
@@ -321,8 +324,8 @@ PASS with every locked row met. What that run does not show, or shows missed, is
 - The IP's total current at typical, 1.576 uA with its logic, misses the stretch figure of
   1 uA, which the specification's stretch row sets on the analog current alone (section 2).
 - The CPU gate of 1,000 CPU-s a trim seed is missed, and the 60-minute gate for the whole run was
-  met by two clean-clone runs (56.8 and 59.4 minutes) and missed by two (64.0 and 62.0 minutes) of
-  the same benches (section 2 and doc/failures/cpu_budget.md). The specification's aim of 30 minutes for CI is missed.
+  met by two clean-clone runs (56.8 and 59.4 minutes) and missed by three (64.0, 62.0 and 64.3
+  minutes) of the same benches (section 2 and doc/failures/cpu_budget.md). The specification's aim of 30 minutes for CI is missed.
 - The specification asks for a script of the project's own that measures LU.b (every N+ area
   outside a well within 20 um of a substrate tie) and the wide-metal spacings. It is not written.
   The kit's DRC deck, which signoff runs on the drawn column, holds both rules, and a script of

@@ -180,7 +180,9 @@ its benches. Its 16 trim seeds took 988 to 1,162 CPU-s each, its five race runs 
 and its five column runs 251 to 260 CPU-s (README.md, section 2). Three clean-clone runs of the
 same benches earlier that day, before they were committed as they stand, took 59.4, 64.0 and 62.0
 minutes with the same figures (the first of them 1,083 to 1,196 CPU-s a trim seed). The gate of
-60 minutes for the whole run was met by two of the four runs and missed by two. The machine's speed varied by a
+60 minutes for the whole run was met by two of the four runs and missed by two; a fifth, the
+clean-clone run of 5380086 (the documents only changed) at 19:59 UTC, took 64.3 minutes with the
+same figures, its trim seeds 1,124 to 1,288 CPU-s and race runs 1,058 to 1,122 CPU-s. The machine's speed varied by a
 fifth between runs of the same design on the same day (a clean-clone run of 8f8320a took 79.5
 minutes against 64.0 to 71.2), so the gate is not held. The gate of 1,000 CPU-s a trim seed is still
 missed (14 of the 16 seeds over it in the run of 63b8b40): seeds 1 and 2 took 1,188 and 1,156 CPU-s at tt against 1,223 and 1,212 before the change,
