@@ -106,8 +106,9 @@ of the bench are the drawn column's extracted netlist, with the other blocks as 
 | goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.576 uA | tt | | met |
 
 The IP draws 1.576 uA at tt: 0.972 uA for the analog part (race bench) and 0.604 uA for the
-logic (flow bench, typical library, of which 0.073 uA is leakage). At the fast library corner the
-logic draws 0.735 uA. The specification's stretch row of 1 uA is written on the analog current and
+logic (flow bench, typical library, of which 0.073 uA is leakage). At the fast library corner
+(1.32 V, -40 C) the logic draws 0.735 uA; that library is cold, so the figure holds no hot
+leakage, and the kit's only hot library (slow, 1.08 V, 125 C) was not run for power. The specification's stretch row of 1 uA is written on the analog current and
 is met there; the IP's total misses 1 uA.
 
 Figures that the benches print besides the rows, from the same run:

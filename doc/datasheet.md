@@ -154,7 +154,8 @@ loses to the reference, so every column ends 0 to 1 LSB weaker (doc/failures/tri
 The supply current is the average over one decision period after calibration. The logic's current
 comes from the routed netlist at 500 kHz, with the activity of one decision per period, at the
 typical library corner (section 6): 0.604 uA, of which 0.073 uA is leakage, and 0.735 uA at
-the fast library corner. With the analog 0.972 uA the IP draws 1.576 uA at typical, against the
+the fast library corner (1.32 V, -40 C; cold, so without hot leakage; the kit's slow library at
+125 C was not run for power). With the analog 0.972 uA the IP draws 1.576 uA at typical, against the
 2 uA limit. The specification's stretch row of 1 uA is written on the analog current, which meets
 it; the IP's total does not.
 
