@@ -7,7 +7,7 @@ PYTHON ?= python3
 GENERATED := bench/ctrl_io.spice bench/race_stimulus.spice bench/column_stimulus.spice \
              bench/rank_stimulus.spice bench/trim_stimulus.spice
 
-.PHONY: all netlists layout layout-plot plots matplotlib test test-python test-generated signoff crossings clean
+.PHONY: all netlists layout layout-plot plots matplotlib test test-python test-generated signoff crossings lowend clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -67,6 +67,13 @@ signoff: all
 # short benches at the corners' crossings, outside CI (doc/crossings.md)
 crossings: all
 	signoff sim mk/crossings.toml ramp bias latch column race -j $$(nproc) --out build/crossings
+
+# idle and one-cell decisions on four mismatch seeds, outside CI
+# signoff's own verdict on the rows is printed first; the table after it
+# fails only where a run gave no figures.
+lowend: all
+	-signoff sim mk/lowend.toml race --samples 4 -j $$(nproc) --out build/lowend
+	$(PYTHON) bench/lowend.py build/lowend
 
 clean:
 	rm -rf build

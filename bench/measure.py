@@ -17,6 +17,7 @@ import sys
 
 PERIOD = 10e-6
 RACE = 8e-6
+LATE = 0.5e-6        # a trip this long after the read edge still counts as late
 COLUMNS = 8
 # ngspice adds "from= ... to= ..." behind an averaging measure and "at= ..."
 # behind a maximum or minimum
@@ -84,21 +85,6 @@ def code(values, column):
     return sum(bit << (3 - k) for k, bit in enumerate(bits))
 
 
-def bias_ready(values, samples=8, bound=0.3e-3):
-    """Time from the end of boost until vbp, sampled at each race start,
-    comes within bound (1% of the unit current) of its last sample and
-    stays there."""
-    times = [need(values, f"r_t_pre{k}") for k in range(1, samples + 1)]
-    levels = [need(values, f"r_vbp_pre{k}") for k in range(1, samples + 1)]
-    final = levels[-1]
-    ready = times[-1]
-    for k in range(samples - 1, -1, -1):
-        if abs(levels[k] - final) > bound:
-            break
-        ready = times[k]
-    return ready - need(values, "r_t_boost_end")
-
-
 def fired_alone(values, prefix, expected):
     """Only the expected column's latch set, the reference's not."""
     fired = [high(values, f"{prefix}{c}") for c in range(COLUMNS)]
@@ -133,8 +119,6 @@ def race(values):
     if "r_t_win_expected" in values:
         figures["latch_delay_us"] = (values["r_t_win_expected"] - t_race) * 1e6
 
-    figures["bias_ready_us"] = bias_ready(values) * 1e6
-
     trips = {c: values[f"r_trip{c}"] for c in range(COLUMNS) if f"r_trip{c}" in values}
     if "r_tripref" in values:
         trips["ref"] = values["r_tripref"]
@@ -143,11 +127,13 @@ def race(values):
         if others:
             figures["lead_us"] = (min(others) - trips[expected]) * 1e6
 
-    lines = [need(values, f"r_at_rst_sum{c}") for c in range(COLUMNS)] + [need(values, "r_at_rst_sumref")]
-    for c in range(COLUMNS):
-        figures[f"sum{c}_at_rst_mv"] = lines[c] * 1e3
-    figures["sumref_at_rst_mv"] = lines[-1] * 1e3
-    figures["sum_at_rst_max_mv"] = max(lines) * 1e3
+    # reset residual before the race, and the kick as rst falls
+    names = [str(c) for c in range(COLUMNS)] + ["ref"]
+    for kind in ("residual", "kick"):
+        lines = [need(values, f"r_{kind}_sum{name}") for name in names]
+        for name, level in zip(names, lines):
+            figures[f"sum{name}_{kind}_mv"] = level * 1e3
+        figures[f"sum_{kind}_max_mv"] = max(lines) * 1e3
     for c in range(COLUMNS):
         figures[f"trim_code{c}"] = code(values, c)
     figures.update(idle(values))
@@ -176,6 +162,18 @@ def idle(values):
     figures["idle_columns_tripped"] = len(columns)
     if reference is not None and columns:
         figures["idle_margin_us"] = (min(columns) - reference) * 1e6
+
+    # The none decision's time: the reference's trip against the edge that
+    # reads the latches. A trip just after that edge gives a negative margin.
+    # Precharge starts on that edge, so a later trip belongs to a later race
+    # and leaves the figure out, as does no trip at all.
+    read = need(values, "r_t_idle_read")
+    if not t_race < read <= t_race + RACE + LATE:
+        raise MeasureError("the idle race's read edge is not at the race's end")
+    trip = values.get("r_idle_tripref")
+    if trip is not None and t_race < trip <= read + LATE:
+        figures["idle_ref_trip_us"] = (trip - t_race) * 1e6
+        figures["none_margin_us"] = (read - trip) * 1e6
     return figures
 
 
@@ -236,6 +234,8 @@ def trim(values):
     columns = [values[f"r_empty{c}"] for c in range(COLUMNS) if f"r_empty{c}" in values]
     figures["empty_none"] = int(high(values, "r_empty_none") and not high(values, "r_empty_valid"))
     figures["empty_ref_tripped"] = int("r_emptyref" in values)
+    if "r_emptyref" in values:
+        figures["empty_ref_trip_us"] = (values["r_emptyref"] - need(values, "r_t_empty")) * 1e6
     figures["empty_columns_tripped"] = len(columns)
     if "r_emptyref" in values and columns:
         figures["empty_margin_us"] = (min(columns) - values["r_emptyref"]) * 1e6

@@ -10,7 +10,7 @@ treslide race: calibration, idle, five-unit, one-cell and two-count-margin decis
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(vdda) i(Vdda) v(ibias) v(pre) v(rst) v(boost) v(cal_start) v(cal_done)
+save v(vdda) i(Vdda) v(ibias) v(clk) v(pre) v(rst) v(cal_start) v(cal_done)
 save v(xip.det0) v(xip.det1) v(xip.det2) v(xip.det3) v(xip.det4) v(xip.det5) v(xip.det6) v(xip.det7) v(xip.detref)
 save v(valid) v(none) v(fault) v(winner0) v(winner1) v(winner2)
 save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(winref)
@@ -27,17 +27,11 @@ cd $ROOT
 * in the idle race (doc/failures/idle_race_timestep.md).
 tran 120n 116.5u
 
-* calibration and bias
+* calibration
 meas tran r_vdd find v(vdda) at=100u
 let vh = r_vdd/2
 meas tran r_t_enable when v(cal_start)=$&vh rise=1
 meas tran r_t_cal_done when v(cal_done)=$&vh rise=1
-meas tran r_t_boost_end when v(boost)=$&vh fall=1
-* vbp at the start of each race after the boost pulse
-foreach race 1 2 3 4 5 6 7 8
-  meas tran r_t_pre$race when v(pre)=$&vh fall=$race td=$&r_t_boost_end
-  meas tran r_vbp_pre$race find v(ibias) when v(pre)=$&vh fall=$race td=$&r_t_boost_end
-end
 
 * every row off, ones in the columns, zeros in the reference: none expected
 meas tran r_t_idle when v(pre)=$&vh fall=1 td=76u
@@ -45,6 +39,8 @@ let t_idle_out = r_t_idle + 8.9u
 meas tran r_idle_valid find v(valid) at=$&t_idle_out
 meas tran r_idle_none find v(none) at=$&t_idle_out
 meas tran r_idle_fault find v(fault) at=$&t_idle_out
+* The latches are read at the fourth rising clock edge after the race start.
+meas tran r_t_idle_read when v(clk)=$&vh rise=4 td=$&r_t_idle
 meas tran r_idle_tripref when v(xip.detref)=$&vh rise=1 td=$&r_t_idle
 foreach column 0 1 2 3 4 5 6 7
   meas tran r_idle_trip$column when v(xip.det$column)=$&vh rise=1 td=$&r_t_idle
@@ -81,8 +77,14 @@ meas tran r_t_race when v(pre)=$&vh fall=1 td=106u
 meas tran r_t_rst_fall when v(rst)=$&vh fall=1 td=106u
 let t_sample = r_t_race + 7.9u
 let t_out = r_t_race + 8.9u
+* Each line's reset residual is read 50 ns before the race starts, clear of
+* the kick that rstb couples into it as the race starts; that kick is read
+* apart, as the peak in the 200 ns after rst falls.
+let t_residual = r_t_race - 50n
+let t_kick_end = r_t_rst_fall + 200n
 foreach column 0 1 2 3 4 5 6 7 ref
-  meas tran r_at_rst_sum$column find v(xip.sum$column) at=$&r_t_rst_fall
+  meas tran r_residual_sum$column find v(xip.sum$column) at=$&t_residual
+  meas tran r_kick_sum$column max v(xip.sum$column) from=$&r_t_rst_fall to=$&t_kick_end
 end
 meas tran r_vbp_race_start find v(ibias) at=$&r_t_race
 meas tran r_vbp_race_max max v(ibias) from=$&r_t_race to=$&t_sample

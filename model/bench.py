@@ -25,7 +25,10 @@ COUNT = 5
 COLUMN_UNITS = COUNT + model.MID_CODE / model.TRIM_STEPS
 ROWS_FIVE = "low low low low low high high high high high"
 ROWS_ONE = "low high high high high high high high high high"
-COLUMN_STOP = {"column": "6u", "column_one": "13u"}
+ROWS_SIX = "low low low low low low high high high high"
+COLUMN_STOP = {"column": "6u", "column_one": "13u", "column_six": "6u"}
+RATE_COUNTS = [1, 5, 10]   # counts of the two-column error rate at a margin of 0.5 count
+RATE_MARGIN = 0.5
 
 # sink grid: drain levels (V), gate levels (V) and the ac frequency (Hz)
 GRID_DRAINS = [0, 0.005, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.12, 0.15, 0.2,
@@ -238,6 +241,16 @@ def read_table(path, columns):
     return rows
 
 
+def check_crossings(crossings):
+    """The drawn column's trips at counts 1, 5 and 6 must come sooner at each
+    higher count."""
+    trips = [crossings[count] for count in sorted(crossings)]
+    if any(later >= sooner for sooner, later in zip(trips, trips[1:])):
+        raise BenchError("the column's trips must come sooner at a higher count: "
+                         + ", ".join(f"count {count} {crossings[count] * 1e6:.4g} us"
+                                     for count in sorted(crossings)))
+
+
 # ------------------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------------------
@@ -317,9 +330,11 @@ def blocks(folder, header, netlist, process, temperature):
                                              STOP=COLUMN_STOP["column"]))
     column_one = Run("column_one", "column.sp", dict(common, ROWS=ROWS_ONE, RUN="column_one",
                                                      STOP=COLUMN_STOP["column_one"]))
+    column_six = Run("column_six", "column.sp", dict(common, ROWS=ROWS_SIX, RUN="column_six",
+                                                     STOP=COLUMN_STOP["column_six"]))
     ramp = Run("ramp", "ramp.sp", common)
     sink = Run("sink", "sink.sp", dict(common, **sink_grid(width, length)))
-    run_all(folder, [devices, column, column_one, ramp, sink])
+    run_all(folder, [devices, column, column_one, column_six, ramp, sink])
     device_values = figures(devices.text)
     levels = dict(common, V_SIX=one(device_values, "v_six"), V_VBP=one(device_values, "vbp_v"),
                   V_DETECT=one(device_values, "v_detect"))
@@ -331,7 +346,7 @@ def blocks(folder, header, netlist, process, temperature):
         path = folder / f"header_mismatch{seed}.spice"
         path.write_text(mismatch_header(pathlib.Path(header).read_text(), process, seed))
         mismatch.append(Run(f"mismatch{seed}", "mismatch.sp", dict(levels, HEADER=path)))
-    runs = [devices, column, column_one, ramp, sink, line, noise] + mismatch
+    runs = [devices, column, column_one, column_six, ramp, sink, line, noise] + mismatch
     run_all(folder, [line, noise] + mismatch)
 
     scalars = {"temperature_c": temperature,
@@ -380,7 +395,8 @@ def blocks(folder, header, netlist, process, temperature):
             tables[name] += [[seed, value] for value in samples]
 
     crossings = {count: one(figures(run.text), "column_crossing_s")
-                 for count, run in ((COUNT, column), (1, column_one))}
+                 for count, run in ((COUNT, column), (1, column_one), (COUNT + 1, column_six))}
+    check_crossings(crossings)
     return scalars, tables, crossings, runs, column_is_extracted(lines)
 
 
@@ -406,6 +422,8 @@ def main():
         predicted = {count: race.crossing(count) for count in range(1, 11)}
         noise_volts, noise_counts = race.noise()
         rates = race.error_rate()
+        count_terms = {count: race.race_terms(count) for count in RATE_COUNTS}
+        count_rates = {count: race.error_rate([RATE_MARGIN], count)[0] for count in RATE_COUNTS}
         decisions = race.decisions()
         spacing = race.count_spacing()
         spacing_code10 = race.count_spacing(code=10)
@@ -417,7 +435,10 @@ def main():
     print(f"note: treslide_column is the {level} netlist, the other blocks are schematics")
     print("note: noise figures are estimates from .noise, ngspice has no periodic noise")
     print("note: the none and one-against-none error rates are estimates from the model, "
-          "with the off-switch leakage of the worst pattern")
+          "with the off-switch leakage of the worst pattern; none is the chance that any of "
+          f"the {model.COLUMNS} empty columns beats the reference, whose terms they share")
+    print("note: column_spacing_us is the drawn column's trip at count 5 less its trip at "
+          "count 6, alone against stand-in columns, beside the model's count_spacing_us")
     results = {
         "column_extracted": int(extracted),
         "column_crossing_us": crossings[COUNT] * 1e6,
@@ -448,12 +469,25 @@ def main():
         "noise_count_rms": noise_counts,
         "count_spacing_us": spacing * 1e6,
         "count_spacing_code10_us": spacing_code10 * 1e6,
+        "column_crossing_six_us": crossings[COUNT + 1] * 1e6,
+        "model_crossing_six_us": predicted[COUNT + 1] * 1e6,
+        "crossing_offset_six_pct": (predicted[COUNT + 1] / crossings[COUNT + 1] - 1) * 100,
+        "column_spacing_us": (crossings[COUNT] - crossings[COUNT + 1]) * 1e6,
+        "spacing_offset_pct": (spacing / (crossings[COUNT] - crossings[COUNT + 1]) - 1) * 100,
     }
     for count, value in predicted.items():
         results[f"crossing_count{count}_us"] = value * 1e6
     for margin, rate in zip(model.MARGINS, rates):
         results[f"error_rate_m{margin:.2f}".replace(".", "p")] = rate
     results["error_rate_at_1count"] = rates[model.MARGINS.index(1.0)]
+    for count in RATE_COUNTS:
+        terms = count_terms[count]
+        results[f"count{count}_gain_sigma_units"] = terms["gain"]
+        results[f"count{count}_leak_shift_units"] = terms["leak_shift"]
+        results[f"count{count}_race_noise_units"] = terms["race_noise"]
+        results[f"count{count}_window_units"] = terms["window"]
+        name = f"error_rate_count{count}_m{RATE_MARGIN:.2f}".replace(".", "p")
+        results[name] = count_rates[count]
     for name, terms in decisions.items():
         results[f"{name}_gain_sigma_ln_pct"] = terms["gain_ln"] * 100
         results[f"{name}_gain_sigma_units"] = terms["gain"]
@@ -461,9 +495,13 @@ def main():
         results[f"{name}_calibration_noise_units"] = terms["calibration_noise"]
         results[f"{name}_race_noise_units"] = terms["race_noise"]
         results[f"{name}_leak_shift_units"] = terms["leak_shift"]
+        results[f"{name}_reference_sigma_units"] = terms["reference_sigma"]
+        results[f"{name}_column_sigma_units"] = terms["column_sigma"]
         results[f"{name}_sigma_units"] = terms["sigma"]
         results[f"{name}_margin_units"] = terms["margin"]
         results[f"{name}_margin_sigma"] = terms["margin_sigma"]
+        results[f"{name}_lines"] = terms["lines"]
+        results[f"{name}_single_line_rate_estimate"] = terms["single_rate"]
         results[f"{name}_error_rate_estimate"] = terms["rate"]
     for run in runs:
         results[f"cpu_s_{run.name}"] = run.cpu

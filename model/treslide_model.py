@@ -12,6 +12,7 @@ TRIM_STEPS = 8                      # codes per unit
 TRIM_BITS = 4
 MARGINS = [0.25 * k for k in range(1, 9)]
 HALF_UNIT = 0.5                     # reference's extra current in normal mode
+COLUMNS = 8                         # columns beside the reference
 
 
 class ModelError(Exception):
@@ -150,6 +151,93 @@ def relative_sigma(rows):
 def normal_tail(x):
     """Probability that a standard normal variable exceeds x."""
     return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+# ------------------------------------------------------------------------------
+# decisions between lines
+# ------------------------------------------------------------------------------
+def line_leakage(weights, rows, leak_one, leak_two):
+    """Units that a line's cells source, and the leakage of their off switches
+    (A), from the cells' weights and the rows that are on.
+
+    A cell of weight 1 whose row is on sources a unit. Weight 1 with its row
+    off, or weight 0 with its row on, leaks through one off switch; weight 0
+    with its row off leaks through two in series."""
+    if len(weights) != ROWS or len(rows) != ROWS:
+        raise ModelError(f"a line has {ROWS} cells and {ROWS} rows")
+    if any(value not in (0, 1) for value in list(weights) + list(rows)):
+        raise ModelError("weights and rows are 0 or 1")
+    units, leakage = 0, 0.0
+    for weight, on in zip(weights, rows):
+        if weight and on:
+            units += 1
+        elif weight != on:
+            leakage += leak_one
+        else:
+            leakage += leak_two
+    return units, leakage
+
+
+# Row states of the worst patterns, as (row on, weight in the line that
+# should win, weight in the line that should lose).
+# Two columns at a count hold ones on its rows; elsewhere either may hold
+# either weight where the row is off, and both zeros where it is on.
+PAIR_FREE = [(0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0)]
+# none: the reference wins and holds zeros in normal mode; the empty column
+# may hold ones only where the row is off.
+NONE_FREE = [(1, 0, 0), (0, 0, 0), (0, 0, 1)]
+# one against none: the column wins with its one on the active row, where the
+# reference holds a zero; elsewhere the column may hold ones where the row is off.
+ONE_FIXED = [(1, 1, 0)]
+ONE_FREE = [(1, 0, 0), (0, 0, 0), (0, 1, 0)]
+
+
+def differing_rows(count):
+    """Chance of each number d of rows in which a column's race differs from
+    its calibration rows 0 to 4, its count rows drawn at random:
+    d = count + 5 - 2j, j of them among the calibration rows."""
+    if not 0 <= count <= ROWS:
+        raise ModelError(f"a count lies between 0 and {ROWS}")
+    spare = ROWS - CALIBRATION_COUNT
+    total = math.comb(ROWS, count)
+    return {count + CALIBRATION_COUNT - 2 * j:
+            math.comb(CALIBRATION_COUNT, j) * math.comb(spare, count - j) / total
+            for j in range(max(0, count - spare), min(count, CALIBRATION_COUNT) + 1)}
+
+
+def any_line_wins(lines, margins, own, shared, span=10.0, per_sigma=40):
+    """Probability that any of several lines takes a decision that one other
+    line should win.
+
+    A line's margin is one of margins, given as (weight, margin) pairs whose
+    weights add to 1. Its own terms are normal with sigma own, independent of
+    the other lines'; the winning line's terms are normal with sigma shared and
+    move every margin alike. With that shared deviation s given, a line fails
+    with p(s) = sum w Q((m - s) / own), and at least one of them with
+    1 - (1 - p(s))^lines, which is averaged over s on a fine grid."""
+    if lines < 1 or not own > 0 or shared < 0:
+        raise ModelError("a decision needs a line or more and a positive own sigma")
+    if abs(sum(weight for weight, _ in margins) - 1) > 1e-9:
+        raise ModelError("the margin weights must add to 1")
+
+    def any_fails(s):
+        p = sum(weight * normal_tail((m - s) / own) for weight, m in margins)
+        return 1.0 if p >= 1 else -math.expm1(lines * math.log1p(-p))
+
+    if shared == 0:
+        return any_fails(0.0)
+    # the grid resolves the narrower of the two spreads
+    top = span + max(0.0, max(m for _, m in margins)) / shared
+    steps = math.ceil((top + span) * per_sigma * max(1.0, shared / own))
+    if steps > 100000:
+        raise ModelError("the shared sigma is too wide against a line's own for the grid")
+    width = (top + span) / steps
+    total = 0.0
+    for k in range(steps + 1):
+        z = -span + k * width
+        share = 0.5 if k in (0, steps) else 1.0
+        total += share * math.exp(-z * z / 2) * any_fails(z * shared)
+    return total * width / math.sqrt(2 * math.pi)
 
 
 def increasing(rows, name):
@@ -424,14 +512,14 @@ class Treslide:
         total += self.noise_density(top) ** 2 / (2 * math.pi ** 2 * top)
         return math.sqrt(total)
 
-    def jitter(self, units):
+    def jitter(self, units, count=CALIBRATION_COUNT):
         """Line noise charge at the trip (C rms) and the trip jitter it gives (s)."""
-        trip = self.trip_time(units) - self.detector_lead
-        window = trip - self.crossing_point(units)
+        trip = self.trip_time(units, count) - self.detector_lead
+        window = trip - self.crossing_point(units, count)
         if window <= 0:
             raise ModelError(f"{units:g} units trip before their crossing point")
         charge = self.noise_charge(window)
-        excess, _ = self.line_current(units, trip, self.trip)
+        excess, _ = self.line_current(units, trip, self.trip, count)
         if excess <= 0:
             raise ModelError("the line carries no excess current at its trip")
         return charge, charge / excess
@@ -441,39 +529,80 @@ class Treslide:
         charge, jitter = self.jitter(count + MID_CODE / TRIM_STEPS)
         return charge / self.line_capacitance, jitter / self.count_spacing(count)
 
-    def level_noise(self, units, step=1 / TRIM_STEPS):
-        """Trip jitter and the inhibit delay of a line at a level, in units."""
-        _, jitter = self.jitter(units)
-        per_unit = (self.trip_time(units - step / 2) - self.trip_time(units + step / 2)) / step
+    def level_noise(self, units, count=CALIBRATION_COUNT, step=1 / TRIM_STEPS):
+        """Trip jitter and the inhibit delay of a line at a level, in units,
+        with count rows on."""
+        _, jitter = self.jitter(units, count)
+        per_unit = (self.trip_time(units - step / 2, count)
+                    - self.trip_time(units + step / 2, count)) / step
         if per_unit <= 0:
             raise ModelError(f"the trip must come sooner above {units:g} units")
         return jitter / per_unit, self.inhibit_delay / per_unit
 
     # --------------------------------------------------------------------------
+    # leakage of the worst weight pattern
+    # --------------------------------------------------------------------------
+    def leak_shift(self, states):
+        """Leakage of the line that should lose less that of the line that
+        should win, in units, over rows given as (row on, winner's weight,
+        loser's weight)."""
+        rows = [on for on, _, _ in states]
+        _, winner = line_leakage([weight for _, weight, _ in states], rows,
+                                 self.leak_one, self.leak_two)
+        _, loser = line_leakage([weight for _, _, weight in states], rows,
+                                self.leak_one, self.leak_two)
+        return (loser - winner) / self.unit_current
+
+    def worst_shift(self, fixed, free):
+        """Largest leak_shift over the patterns that begin with the fixed rows.
+        The other rows are alike and their leakage adds, so the worst pattern
+        puts every one of them in the free state that favours the loser most."""
+        return max(self.leak_shift(fixed + [state] * (ROWS - len(fixed))) for state in free)
+
+    # --------------------------------------------------------------------------
     # error rate after trim
     # --------------------------------------------------------------------------
-    def error_rate(self, margins=MARGINS):
+    def race_terms(self, count=CALIBRATION_COUNT):
+        """Terms of a race between two columns at a count, in units.
+
+        A column at count N reads (N + 1) + (N - 5)(ln s_ref - ln s) units after
+        calibration, s its sink and s_ref the reference's. The reference's sink
+        is common to the two columns, so their sink gain differs by
+        |N - 5| sqrt(2) sigma(sink). The worst pattern's off rows favour the
+        runner-up: it holds ones there (one off switch each), the top column
+        zeros (two in series), (10 - N)(I_leak1 - I_leak2) in all."""
+        if not 1 <= count <= ROWS:
+            raise ModelError(f"a race between two columns needs a count of 1 to {ROWS}")
+        calibration_noise, _ = self.level_noise(CALIBRATION_COUNT + MID_CODE / TRIM_STEPS)
+        race_noise, window = self.level_noise(count + MID_CODE / TRIM_STEPS, count)
+        return {
+            "gain": abs(count - CALIBRATION_COUNT) * math.sqrt(2) * self.sink_sigma,
+            "calibration_noise": calibration_noise,
+            "race_noise": race_noise,
+            "window": window,
+            "leak_shift": self.worst_shift([(1, 1, 1)] * count, PAIR_FREE),
+            "differing_rows": differing_rows(count),
+        }
+
+    def error_rate(self, margins=MARGINS, count=CALIBRATION_COUNT):
         """Probability that the runner-up trips first, or within the inhibit
-        delay of the top column, against the margin between them in counts.
+        delay of the top column, against the margin between them in counts,
+        for two columns at a count.
 
-        Both columns carry five active units on rows drawn at random and are
+        Both columns carry count active units on rows drawn at random and are
         trimmed against the same reference on rows 0 to 4. A column whose race
-        rows differ from the calibration rows in k places keeps the mismatch of
-        2k units. Its trim leaves it 0 to 1 LSB weak (uniform), and noise
-        enters once in its last calibration race and once in the race itself.
-        The reference and the sink drop out, because both columns carry the
-        calibration count and are trimmed to the same reference."""
-        _, noise = self.noise()
-        spacing = self.count_spacing()
-        window = self.inhibit_delay / spacing
+        rows differ from the calibration rows in d places keeps the mismatch of
+        d units. Its trim leaves it 0 to 1 LSB weak (uniform), and noise enters
+        once in its last calibration race, at count 5, and once in the race
+        itself. The sink gain and the worst pattern's leakage are those of
+        race_terms; the reference drops out otherwise, because both columns are
+        trimmed to it."""
+        terms = self.race_terms(count)
+        noise = terms["calibration_noise"] ** 2 + terms["race_noise"] ** 2
+        gain = terms["gain"]
+        offset = terms["leak_shift"] + terms["window"]
         step = 1 / TRIM_STEPS
-        rows = math.comb(ROWS, CALIBRATION_COUNT)
-        weights = {k: math.comb(CALIBRATION_COUNT, k)
-                   * math.comb(ROWS - CALIBRATION_COUNT, CALIBRATION_COUNT - k) / rows
-                   for k in range(CALIBRATION_COUNT + 1)}
-
-        def column_variance(k):
-            return 2 * k * self.unit_sigma ** 2 + 2 * noise ** 2
+        rows = terms["differing_rows"]
 
         # the two trim residuals differ by a triangular amount on +-1 LSB
         points = 201
@@ -484,10 +613,11 @@ class Treslide:
         rates = []
         for margin in margins:
             rate = 0.0
-            for k_top, w_top in weights.items():
-                for k_runner, w_runner in weights.items():
-                    sigma = math.sqrt(column_variance(k_top) + column_variance(k_runner))
-                    tail = sum(d * normal_tail((margin - window - x) / sigma)
+            for d_top, w_top in rows.items():
+                for d_runner, w_runner in rows.items():
+                    sigma = math.sqrt(gain ** 2 + (d_top + d_runner) * self.unit_sigma ** 2
+                                      + 2 * noise)
+                    tail = sum(d * normal_tail((margin - offset - x) / sigma)
                                for x, d in zip(offsets, density)) * width
                     rate += w_top * w_runner * tail
             rates.append(rate)
@@ -499,53 +629,77 @@ class Treslide:
     def decisions(self):
         """Error rates of the none decision and of one count against none.
 
-        A column at count N reads (N + 1) + (r - 1)(N - 5) units after
-        calibration, r its sink against the reference's, so the gain term is
-        |N - 5| sigma(ln r) units. The units of the five calibration rows stay
-        in the trim, the column's and the reference's, and the search leaves
-        the column 0 to 1 LSB weak. Noise enters from both lines in the last
-        calibration race and in the decision race, where both lines are given
-        the noise of the one whose trip decides. The pattern's off switches
-        are the worst case: every row off, the losing side's cells holding
-        ones (one off switch each) and the winning side's zeros (two)."""
-        gain = math.sqrt(2) * self.sink_sigma
-        rows = math.sqrt(2 * CALIBRATION_COUNT) * self.unit_sigma
+        In normal mode the reference holds zeros and reads its trim at mid-code
+        and its extra half unit, 1.5 units. A column at count N reads
+        (N + 1) + (N - 5)(ln s_ref - ln s) + (e_race - e_cal) + e_ref - u units
+        after calibration: s and s_ref the column's and the reference's sinks,
+        e_race and e_cal the unit errors of the column's race and calibration
+        rows, e_ref those of the reference's five calibration rows, and u the
+        trim residual, 0 to 1 LSB. The reference's terms (its sink, its five
+        calibration units, its noise in the last calibration race and in the
+        decision race) are shared by every column it races; a column's own
+        terms are independent. Both lines are given the noise of the one whose
+        trip decides.
+
+        none: any of the eight empty columns that comes within the inhibit
+        delay of the reference is an error. Worst pattern: every row off, the
+        empty column holding ones (one off switch each), the reference zeros.
+        one against none: the column of one active cell must beat the
+        reference. Worst pattern: zeros elsewhere in the column; the
+        reference's active row is on over its zero, one off switch."""
+        step = 1 / TRIM_STEPS
         calibration, _ = self.level_noise(CALIBRATION_COUNT + MID_CODE / TRIM_STEPS)
         reference = MID_CODE / TRIM_STEPS + HALF_UNIT
-        step = 1 / TRIM_STEPS
+        points = 201
+        residuals = [(0.5 if j in (0, points - 1) else 1.0) / (points - 1)
+                     for j in range(points)]
         results = {}
-        for name, count in (("none", 0), ("one", 1)):
+        for name, count, lines, fixed, free in (("none", 0, COLUMNS, [], NONE_FREE),
+                                                 ("one", 1, 1, ONE_FIXED, ONE_FREE)):
             units = count + MID_CODE / TRIM_STEPS
+            shift = self.worst_shift(fixed, free)
             if count == 0:
-                # the empty column must stay behind the reference
-                sense = -1
+                # the empty column, u weak, must stay behind the reference
                 deciding = reference
-                leak = ROWS * self.leak_one - ROWS * self.leak_two
+                sense = -1
+                leak_shift = shift
             else:
-                # the active row of the reference holds a zero
-                sense = 1
+                # the column, u weak, must beat the reference
                 deciding = units
-                leak = (ROWS - 1) * self.leak_two - ROWS * self.leak_one
+                sense = 1
+                leak_shift = -shift
             noise, window = self.level_noise(deciding)
-            shift = leak / self.unit_current
-            terms = {
-                "gain": abs(count - CALIBRATION_COUNT) * gain,
-                "rows": rows,
+            sink = abs(count - CALIBRATION_COUNT) * self.sink_sigma
+            shared = {"sink": sink, "rows": math.sqrt(CALIBRATION_COUNT) * self.unit_sigma,
+                      "calibration_noise": calibration, "race_noise": noise}
+            reference_sigma = math.sqrt(sum(value ** 2 for value in shared.values()))
+            own_noise = calibration ** 2 + noise ** 2
+
+            def margin(u):
+                return sense * (units - u - reference) - shift - window
+
+            margins = [(w, margin(step * j / (points - 1))) for j, w in enumerate(residuals)]
+            rows = differing_rows(count)
+            rate = single = 0.0
+            column_variance = 0.0
+            for d, w_d in rows.items():
+                own = math.sqrt(sink ** 2 + d * self.unit_sigma ** 2 + own_noise)
+                rate += w_d * any_line_wins(lines, margins, own, reference_sigma)
+                single += w_d * any_line_wins(1, margins, own, reference_sigma)
+                column_variance += w_d * own ** 2
+            column_sigma = math.sqrt(column_variance)
+            sigma = math.hypot(reference_sigma, column_sigma)
+            worst = min(margin(0.0), margin(step))
+            mean_rows = sum(w_d * d for d, w_d in rows.items())
+            results[name] = {
+                "gain_ln": math.sqrt(2) * self.sink_sigma,
+                "gain": math.sqrt(2) * sink,
+                "rows": math.sqrt(CALIBRATION_COUNT + mean_rows) * self.unit_sigma,
                 "calibration_noise": math.sqrt(2) * calibration,
                 "race_noise": math.sqrt(2) * noise,
+                "reference_sigma": reference_sigma, "column_sigma": column_sigma,
+                "sigma": sigma, "leak_shift": leak_shift, "window": window,
+                "margin": worst, "margin_sigma": worst / sigma,
+                "lines": lines, "single_rate": single, "rate": rate,
             }
-            sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
-
-            # margin against the residual u, uniform on 0 to 1 LSB weak
-            def margin(u):
-                return sense * (units + shift - u - reference) - window
-
-            points = 201
-            rate = sum((0.5 if j in (0, points - 1) else 1.0)
-                       * normal_tail(margin(step * j / (points - 1)) / sigma)
-                       for j in range(points)) / (points - 1)
-            worst = min(margin(0.0), margin(step))
-            results[name] = dict(terms, gain_ln=gain, leak_shift=shift, sigma=sigma,
-                                 window=window, margin=worst, margin_sigma=worst / sigma,
-                                 rate=rate)
         return results

@@ -126,17 +126,18 @@ module treslide_ctrl (
   logic            ref_seen;
   logic            ref_seen_next;
   logic [3:0]      trial_mask;
-  logic            timed_out;
+  logic            last_period;
   logic            calibration_step;
 
-  assign trial_mask = 4'b0001 << trial_bit;
-  assign timed_out        = (elapsed >= CalTimeout - 6'd1);
+  assign trial_mask       = 4'b0001 << trial_bit;
+  assign last_period      = (elapsed >= CalTimeout - 6'd1);
   assign calibration_step = period_end && (cal || start_now);
 
   // Decisions use win as latched at the end of the race. One watchdog counts
   // every calibration period from the start, ready test and search alike, and
   // saturates, so a reference that stops firing part way still fails the
-  // calibration within the 40 periods allowed.
+  // calibration within the 40 periods allowed. The race of the 40th period is
+  // decided before the watchdog acts, so a search that ends in it completes.
   always_comb begin
     code_next      = code;
     sar_next       = sar;
@@ -147,7 +148,7 @@ module treslide_ctrl (
     elapsed_next   = elapsed;
     ref_seen_next  = ref_seen;
 
-    if (cal && !timed_out)
+    if (cal && !last_period)
       elapsed_next = elapsed + 6'd1;
 
     if (start_now) begin
@@ -159,12 +160,6 @@ module treslide_ctrl (
       trial_bit_next = 2'd3;
       elapsed_next   = '0;
       ref_seen_next  = 1'b0;
-    end else if (cal && timed_out) begin
-      // watchdog
-      code_next     = {8{MidCode}};
-      sar_next      = 1'b0;
-      cal_next      = 1'b0;
-      cal_fail_next = 1'b1;
     end else if (cal && !sar) begin
       // ready test
       ref_seen_next = ref_fired;
@@ -185,6 +180,14 @@ module treslide_ctrl (
       end
     end
     // a search race without the reference is repeated
+
+    // watchdog
+    if (cal && cal_next && last_period) begin
+      code_next     = {8{MidCode}};
+      sar_next      = 1'b0;
+      cal_next      = 1'b0;
+      cal_fail_next = 1'b1;
+    end
   end
 
   logic calibration_clk;

@@ -30,7 +30,8 @@ def trim_values(before, after, spacing=0.2e-6, trip=3.9e-6):
         for k in range(4):
             values[f"r_trim{4 * c + k}"] = 0.0
         values[f"r_empty{c}"] = 114.1e-6 + 0.1e-6 * c
-    values.update({"r_empty_none": 1.2, "r_empty_valid": 0.0, "r_emptyref": 113.5e-6})
+    values.update({"r_empty_none": 1.2, "r_empty_valid": 0.0, "r_emptyref": 113.5e-6,
+                   "r_t_empty": 106.5e-6})
     return values
 
 
@@ -40,28 +41,45 @@ def test_race_known_answer():
     assert figures["winner_ok"] == 1
     assert figures["cal_periods"] == pytest.approx(6.59)
     assert figures["idd_avg_ua"] == pytest.approx(0.65)
-    assert figures["bias_ready_us"] == pytest.approx(42.0)
     assert figures["winner_delay_us"] == pytest.approx(8.1)
     assert figures["latch_delay_us"] == pytest.approx(1.3)
     assert figures["lead_us"] == pytest.approx(0.46)
-    assert figures["sum_at_rst_max_mv"] == pytest.approx(9.0)
+    assert figures["sum_residual_max_mv"] == pytest.approx(9.0, rel=1e-9)
+    assert figures["sum_kick_max_mv"] == pytest.approx(41.0, rel=1e-9)
+    assert figures["sumref_kick_mv"] == pytest.approx(41.0, rel=1e-9)
+    assert figures["sum7_residual_mv"] == pytest.approx(9.0, rel=1e-9)
     assert figures["vbp_rise_mv"] == pytest.approx(4.5)
     assert [figures[f"trim_code{c}"] for c in range(8)] == [8, 7, 9, 0, 15, 8, 10, 6]
 
 
 def test_race_worst_in_both_orders():
     values = race_values()
-    # a sample inside the bound before one outside it does not count
-    values["r_vbp_pre2"] = values["r_vbp_pre8"]
-    assert measure.race(values)["bias_ready_us"] == pytest.approx(42.0)
-    values["r_vbp_pre4"] = values["r_vbp_pre8"] - 0.31e-3
-    assert measure.race(values)["bias_ready_us"] == pytest.approx(42.0)
-    values["r_vbp_pre4"] = values["r_vbp_pre8"] + 0.29e-3
-    assert measure.race(values)["bias_ready_us"] == pytest.approx(32.0)
     values["r_trip6"], values["r_trip1"] = values["r_trip1"], values["r_trip6"]
     assert measure.race(values)["lead_us"] == pytest.approx(0.46)
-    values["r_at_rst_sum0"], values["r_at_rst_sum7"] = 0.009, 0.002
-    assert measure.race(values)["sum_at_rst_max_mv"] == pytest.approx(9.0)
+    values["r_residual_sum0"], values["r_residual_sum7"] = 0.009, 0.002
+    assert measure.race(values)["sum_residual_max_mv"] == pytest.approx(9.0, rel=1e-9)
+    values["r_kick_sum0"], values["r_kick_sumref"] = 0.041, 0.031
+    figures = measure.race(values)
+    assert figures["sum_kick_max_mv"] == pytest.approx(41.0, rel=1e-9)
+    assert figures["sum0_kick_mv"] == pytest.approx(41.0, rel=1e-9)
+
+
+def test_race_residual_and_kick_are_read_apart():
+    values = race_values()
+    values["r_kick_sum3"] = 0.002
+    values["r_residual_sum3"] = 0.052
+    figures = measure.race(values)
+    assert figures["sum_residual_max_mv"] == pytest.approx(52.0, rel=1e-9)
+    assert figures["sum_kick_max_mv"] == pytest.approx(41.0, rel=1e-9)
+
+
+def test_race_missing_or_garbled_line_fails():
+    values = race_values()
+    del values["r_kick_sumref"]
+    with pytest.raises(measure.MeasureError):
+        measure.race(values)
+    with pytest.raises(measure.MeasureError):
+        measure.parse_log("r_residual_sum2 = 4.0e-3x\n")
 
 
 def test_race_two_winners_fail():
@@ -141,6 +159,51 @@ def test_idle_trips_after_the_race_are_not_counted():
     figures = measure.race(values)
     assert figures["idle_ref_tripped"] == 0
     assert "idle_margin_us" not in figures
+
+
+def test_none_margin_known_answer():
+    figures = measure.race(race_values())
+    assert figures["idle_ref_trip_us"] == pytest.approx(6.5, rel=1e-9)
+    assert figures["none_margin_us"] == pytest.approx(1.5, rel=1e-9)
+
+
+def test_none_margin_late_reference_is_negative():
+    values = race_values()
+    values["r_idle_tripref"] = 84.8e-6
+    figures = measure.race(values)
+    assert figures["none_margin_us"] == pytest.approx(-0.3, rel=1e-9)
+    assert figures["idle_ref_tripped"] == 0
+    # first trip only in a later race
+    values["r_idle_tripref"] = 93.0e-6
+    figures = measure.race(values)
+    assert "none_margin_us" not in figures
+    assert "idle_ref_trip_us" not in figures
+
+
+def test_none_margin_follows_the_read_edge():
+    values = race_values()
+    values["r_t_idle_read"] = 84.0e-6
+    assert measure.race(values)["none_margin_us"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_none_margin_absent_without_a_reference_trip():
+    values = race_values()
+    del values["r_idle_tripref"]
+    figures = measure.race(values)
+    assert "none_margin_us" not in figures
+    assert "idle_ref_trip_us" not in figures
+
+
+def test_none_margin_misplaced_or_missing_read_edge_fails():
+    for edge in (76.0e-6, 86.5e-6, 74.5e-6):
+        values = race_values()
+        values["r_t_idle_read"] = edge
+        with pytest.raises(measure.MeasureError):
+            measure.race(values)
+    values = race_values()
+    del values["r_t_idle_read"]
+    with pytest.raises(measure.MeasureError):
+        measure.race(values)
 
 
 def test_idle_missing_logic_output_fails():
@@ -240,6 +303,17 @@ def test_trim_empty_race_known_answer():
     figures = measure.trim(trim_values([0] * 8, [0] * 8))
     assert figures["empty_none"] == 1
     assert figures["empty_margin_us"] == pytest.approx(0.6)
+
+
+def test_trim_empty_reference_trip_known_answer():
+    figures = measure.trim(trim_values([0] * 8, [0] * 8))
+    assert figures["empty_ref_trip_us"] == pytest.approx(7.0, rel=1e-9)
+    values = trim_values([0] * 8, [0] * 8)
+    values["r_t_empty"] = 107.0e-6
+    assert measure.trim(values)["empty_ref_trip_us"] == pytest.approx(6.5, rel=1e-9)
+    del values["r_t_empty"]
+    with pytest.raises(measure.MeasureError):
+        measure.trim(values)
 
 
 def test_trim_empty_margin_takes_the_earliest_column_in_both_orders():

@@ -14,9 +14,11 @@ import treslide_model as model  # noqa: E402
 
 TT_RESULTS = HERE / "cases" / "model_tt.txt"
 # detector trips of the transistor column at counts 5 and 1 in the run that
-# wrote model_tt.txt (extracted column, tt_1p20V_27C)
+# wrote model_tt.txt (extracted column, tt_1p20V_27C), and at count 6 in a
+# later run of model/bench.py whose block results were the same
 TT_COLUMN_CROSSING = 3.45041e-6
 TT_COLUMN_CROSSING_ONE = 6.42019e-6
+TT_COLUMN_CROSSING_SIX = 2.94456e-6
 
 UNIT = 10e-9
 SLOPE = 20e3               # ramp, V/s
@@ -105,6 +107,40 @@ def ideal_trip(units, leak=COLUMN_LEAK, capacitance=CAPACITANCE, offset=0.0):
 
 def tail(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+LSB = 1 / 8
+
+
+def phi(x):
+    return math.exp(-x * x / 2) / math.sqrt(2 * math.pi)
+
+
+def uniform_tail(low, high, sigma):
+    """Mean of Q(x / sigma) for x uniform on low to high: the integral of Q is
+    G(x) = x Q(x) - phi(x)."""
+    def g(x):
+        return x * tail(x) - phi(x)
+    return sigma * (g(high / sigma) - g(low / sigma)) / (high - low)
+
+
+def triangular_tail(margin, sigma, half):
+    """Mean of Q((margin - x) / sigma) for x triangular on -half to half, the
+    difference of two uniform residuals: the second integral of Q is
+    H(x) = (x^2 + 1) Q(x) / 2 - x phi(x) / 2."""
+    def h(x):
+        return (x * x + 1) * tail(x) / 2 - x * phi(x) / 2
+    return (sigma / half) ** 2 * (h((margin + half) / sigma) - 2 * h(margin / sigma)
+                                  + h((margin - half) / sigma))
+
+
+def ideal_level(units, leak=COLUMN_LEAK, density=DENSITY):
+    """Trip jitter and inhibit delay of the ideal race at a level, in units of
+    the trip's local change per unit."""
+    _, s, excess = ideal_trip(units, leak=leak)
+    per_unit = (ideal_trip(units - 1 / 16, leak=leak)[0]
+                - ideal_trip(units + 1 / 16, leak=leak)[0]) * 8
+    return density * math.sqrt(s / 2) / excess / per_unit, INHIBIT / per_unit
 
 
 # ------------------------------------------------------------------------------
@@ -224,70 +260,233 @@ def test_noise_known_answer():
 
 
 def test_error_rate_known_answer():
+    # count 5: noise twice in each column, the mismatch of the 2k rows in which
+    # each column's race differs from its calibration, a triangular residual,
+    # and the five off rows of the worst pattern in the runner-up's favour
     density = 5e-13
     race = model.Treslide(*ideal(density=density))
-    trip, s, excess = ideal_trip(6)
-    spacing = trip - ideal_trip(7, leak=4 * LEAK_ONE)[0]
-    noise = density * math.sqrt(s / 2) / excess / spacing
+    noise, window = ideal_level(6, density=density)
     unit_sigma = 0.02 * math.sqrt(2)
-    window = INHIBIT / spacing
+    shift = 5 * (LEAK_ONE - LEAK_TWO) / UNIT
     weights = [math.comb(5, k) * math.comb(5, 5 - k) / math.comb(10, 5) for k in range(6)]
 
-    # noise twice in each column, mismatch of 2k units, triangular residual
     def expected(margin):
         total = 0.0
         for k, w_k in enumerate(weights):
             for j, w_j in enumerate(weights):
-                sigma = math.sqrt(2 * k * unit_sigma ** 2 + 2 * j * unit_sigma ** 2
-                                  + 4 * noise ** 2)
-                points = 2001
-                for n in range(points):
-                    x = 0.125 * (2 * n / (points - 1) - 1)
-                    share = 0.5 if n in (0, points - 1) else 1.0
-                    density_x = (1 - abs(x) / 0.125) / 0.125
-                    total += (w_k * w_j * share * density_x * tail((margin - window - x) / sigma)
-                              * 0.25 / (points - 1))
+                sigma = math.sqrt((2 * k + 2 * j) * unit_sigma ** 2 + 4 * noise ** 2)
+                total += w_k * w_j * triangular_tail(margin - window - shift, sigma, LSB)
         return total
 
     rates = race.error_rate([0.5, 0.75])
-    assert rates[0] == close(expected(0.5), 0.1)
-    assert rates[1] == close(expected(0.75), 0.1)
+    assert rates[0] == close(expected(0.5), 0.02)
+    assert rates[1] == close(expected(0.75), 0.02)
+
+
+def test_error_rate_count_one_known_answer():
+    # count 1: the sink gain of 4 sqrt(2) sigma(sink), one race row that lies
+    # among the calibration rows or not (4 or 6 differing rows, even odds, each
+    # column on its own), the race noise at two units, and nine off rows in the
+    # runner-up's favour
+    density = 5e-13
+    race = model.Treslide(*ideal(density=density))
+    calibration, _ = ideal_level(6, density=density)
+    noise, window = ideal_level(2, leak=9 * LEAK_ONE, density=density)
+    unit_sigma = 0.02 * math.sqrt(2)
+    gain = 4 * math.sqrt(2) * 0.01 * math.sqrt(2)
+    shift = 9 * (LEAK_ONE - LEAK_TWO) / UNIT
+
+    def expected(margin):
+        total = 0.0
+        for top in (4, 6):
+            for runner in (4, 6):
+                sigma = math.sqrt(gain ** 2 + (top + runner) * unit_sigma ** 2
+                                  + 2 * calibration ** 2 + 2 * noise ** 2)
+                total += 0.25 * triangular_tail(margin - window - shift, sigma, LSB)
+        return total
+
+    assert race.error_rate([0.5, 0.75], count=1) == [close(expected(0.5), 0.02),
+                                                     close(expected(0.75), 0.02)]
+
+
+def test_error_rate_count_ten_sink_alone():
+    # count 10 with every other term zeroed: no unit mismatch, no noise, an
+    # inhibit delay of 1e-18 s and no off rows; what is left is the two sinks'
+    # gain, 5 sqrt(2) sigma(sink), and the triangular trim residual
+    scalars, tables = ideal(density=1e-24)
+    tables["unit_mismatch"] = [[1, UNIT], [1, UNIT], [2, UNIT], [2, UNIT]]
+    scalars["line_t_inh_s"] = scalars["line_t_det_s"] + 1e-18
+    race = model.Treslide(scalars, tables)
+    sigma = 5 * math.sqrt(2) * 0.01 * math.sqrt(2)
+    for margin in (0.3, 0.5):
+        assert race.error_rate([margin], count=10)[0] == close(
+            triangular_tail(margin, sigma, LSB), 1e-3)
+    # the residual alone would leave the sink's tail
+    assert race.error_rate([0.5], count=10)[0] > 5 * tail(0.5 / sigma)
+
+
+def test_race_terms_known_answer():
+    race = model.Treslide(*ideal())
+    sink_sigma = 0.01 * math.sqrt(2)
+    for count, gain, shift, rows in (
+            (1, 4, 9, {4: 0.5, 6: 0.5}),
+            (5, 0, 5, {0: 1 / 252, 2: 25 / 252, 4: 100 / 252, 6: 100 / 252, 8: 25 / 252,
+                       10: 1 / 252}),
+            (9, 4, 1, {4: 0.5, 6: 0.5}),
+            (10, 5, 0, {5: 1.0})):
+        terms = race.race_terms(count)
+        assert terms["gain"] == close(gain * math.sqrt(2) * sink_sigma, 1e-9)
+        assert terms["leak_shift"] == close(shift * (LEAK_ONE - LEAK_TWO) / UNIT, 1e-9)
+        assert terms["differing_rows"] == {d: close(w, 1e-9) for d, w in rows.items()}
+    with pytest.raises(model.ModelError):
+        race.race_terms(0)
+    with pytest.raises(model.ModelError):
+        race.race_terms(11)
 
 
 def test_decisions_known_answer():
     race = model.Treslide(*ideal())
     unit_sigma = 0.02 * math.sqrt(2)
-    gain = math.sqrt(2) * 0.01 * math.sqrt(2)
-
-    def level(units):
-        _, s, excess = ideal_trip(units)
-        per_unit = (ideal_trip(units - 1 / 16)[0] - ideal_trip(units + 1 / 16)[0]) * 8
-        return DENSITY * math.sqrt(s / 2) / excess / per_unit, INHIBIT / per_unit
-
-    calibration = level(6)[0]
+    sink_sigma = 0.01 * math.sqrt(2)
+    calibration, _ = ideal_level(6)
     found = race.decisions()
-    for name, count, sense, shift, deciding in (
-            ("none", 0, -1, 10 * (LEAK_ONE - LEAK_TWO) / UNIT, 1.5),
-            ("one", 1, 1, (9 * LEAK_TWO - 10 * LEAK_ONE) / UNIT, 2.0)):
-        noise, window = level(deciding)
-        sigma = math.sqrt(((5 - count) * gain) ** 2 + 10 * unit_sigma ** 2
-                          + 2 * calibration ** 2 + 2 * noise ** 2)
-        points = 2001
-        rate = sum((0.5 if n in (0, points - 1) else 1.0)
-                   * tail((sense * (count + 1 + shift - 0.125 * n / (points - 1) - 1.5)
-                           - window) / sigma)
-                   for n in range(points)) / (points - 1)
-        terms = found[name]
-        assert terms["gain"] == close((5 - count) * gain, 1e-9)
-        assert terms["rows"] == close(math.sqrt(10) * unit_sigma, 1e-9)
-        assert terms["leak_shift"] == close(shift, 1e-9)
-        # both lines, in calibration and in the race
-        assert terms["calibration_noise"] == close(math.sqrt(2) * calibration, 0.02)
-        assert terms["race_noise"] == close(math.sqrt(2) * noise, 0.02)
-        assert terms["sigma"] == close(sigma, 0.01)
-        assert terms["rate"] == close(rate, 0.05)
-    # the empty column is strongest with no residual, count one weakest at 1 LSB
-    assert found["none"]["margin"] > found["one"]["margin"]
+
+    # none: every row off, the empty column holding ones against a reference of
+    # zeros; it reads 1 + u units against 1.5 and must stay behind
+    none = found["none"]
+    noise, window = ideal_level(1.5)
+    shift = 10 * (LEAK_ONE - LEAK_TWO) / UNIT
+    sigma = math.sqrt((5 * sink_sigma) ** 2 + 5 * unit_sigma ** 2 + calibration ** 2 + noise ** 2)
+    low = 0.5 - shift - window
+    assert none["leak_shift"] == close(shift, 1e-9)
+    assert none["reference_sigma"] == close(sigma, 0.005)
+    assert none["column_sigma"] == close(sigma, 0.005)
+    assert none["sigma"] == close(math.sqrt(2) * sigma, 0.005)
+    assert none["margin"] == close(low, 1e-3)
+    assert none["lines"] == 8
+
+    def column_fails(shared):
+        return uniform_tail(low - shared, low + LSB - shared, sigma)
+
+    single = uniform_tail(low, low + LSB, math.sqrt(2) * sigma)
+    assert none["single_rate"] == close(single, 0.03)
+    # eight columns with the reference's half of the variance shared
+    steps, top = 4000, 12 + low / sigma
+    width = (top + 12) / steps
+    rate = 0.0
+    for k in range(steps + 1):
+        z = -12 + k * width
+        share = (1 if k in (0, steps) else 4 if k % 2 else 2) / 3
+        rate += (share * width * math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+                 * (1 - (1 - column_fails(z * sigma)) ** 8))
+    assert none["rate"] == close(rate, 0.03)
+    assert single < none["rate"] < 1 - (1 - single) ** 8
+
+    # one against none: the column of one active cell and zeros elsewhere reads
+    # 2 - u units against the reference of zeros, whose active row leaks
+    one = found["one"]
+    noise, window = ideal_level(2.0)
+    shift = LEAK_ONE / UNIT
+    shared = math.sqrt((4 * sink_sigma) ** 2 + 5 * unit_sigma ** 2 + calibration ** 2
+                       + noise ** 2)
+    high = 0.5 - shift - window
+    assert one["leak_shift"] == close(-shift, 1e-9)
+    assert one["reference_sigma"] == close(shared, 0.005)
+    assert one["margin"] == close(high - LSB, 1e-3)
+    assert one["lines"] == 1
+    # the active row lies among the calibration rows or not: 4 or 6 differing rows
+    rate = sum(0.5 * uniform_tail(high - LSB, high, math.sqrt(
+        shared ** 2 + (4 * sink_sigma) ** 2 + rows * unit_sigma ** 2 + calibration ** 2
+        + noise ** 2)) for rows in (4, 6))
+    assert one["rate"] == close(rate, 0.03)
+    assert one["single_rate"] == one["rate"]
+
+
+def test_any_line_wins_known_answers():
+    own, margin = 0.1, 0.3
+    margins = [(w, margin + LSB * j / 200) for j, w in
+               enumerate([(0.5 if j in (0, 200) else 1.0) / 200 for j in range(201)])]
+    # mismatch in the columns alone: eight independent chances
+    p = uniform_tail(margin, margin + LSB, own)
+    assert model.any_line_wins(8, margins, own, 0.0) == close(1 - (1 - p) ** 8, 1e-4)
+    assert model.any_line_wins(1, margins, own, 0.0) == close(p, 1e-4)
+    # one line: the shared and own terms add in variance
+    for shared in (0.05, 0.2):
+        assert model.any_line_wins(1, margins, own, shared) == close(
+            uniform_tail(margin, margin + LSB, math.hypot(own, shared)), 1e-4)
+    # at no margin, lines of correlation 1/2 all lose with the orthant chance
+    # 1/4 + asin(1/2) / (2 pi) = 1/3 for two lines, and 1/8 + 3 asin(1/2) / (4 pi)
+    # = 1/4 for three
+    assert model.any_line_wins(2, [(1.0, 0.0)], own, own) == close(2 / 3, 1e-4)
+    assert model.any_line_wins(3, [(1.0, 0.0)], own, own) == close(3 / 4, 1e-4)
+    # correlation 0.8: 3/4 - asin(0.8) / (2 pi) for two lines
+    assert model.any_line_wins(2, [(1.0, 0.0)], own, 2 * own) == close(
+        0.75 - math.asin(0.8) / (2 * math.pi), 1e-4)
+
+
+@pytest.mark.parametrize("lines, margins, own, shared", [
+    (0, [(1.0, 0.3)], 0.1, 0.1), (8, [(1.0, 0.3)], 0.0, 0.1), (8, [(1.0, 0.3)], 0.1, -0.1),
+    (8, [(0.5, 0.3)], 0.1, 0.1), (8, [(1.0, 0.3)], 1e-6, 0.1)])
+def test_any_line_wins_bad_input_fails(lines, margins, own, shared):
+    with pytest.raises(model.ModelError):
+        model.any_line_wins(lines, margins, own, shared)
+
+
+def test_line_leakage_from_the_pattern():
+    one, two = 3.0, 1.0
+    # a weight 1 on an active row sources, a mismatched cell leaks through one
+    # off switch, a zero on an inactive row through two
+    assert model.line_leakage([1] * 10, [1] * 10, one, two) == (10, 0.0)
+    assert model.line_leakage([1] * 10, [0] * 10, one, two) == (0, 10 * one)
+    assert model.line_leakage([0] * 10, [1] * 10, one, two) == (0, 10 * one)
+    assert model.line_leakage([0] * 10, [0] * 10, one, two) == (0, 10 * two)
+    weights = [1, 1, 0, 0, 1, 0, 1, 0, 0, 0]
+    rows = [1, 0, 1, 0, 1, 1, 0, 0, 0, 0]
+    assert model.line_leakage(weights, rows, one, two) == (2, 4 * one + 4 * two)
+    with pytest.raises(model.ModelError):
+        model.line_leakage([1] * 9, [1] * 9, one, two)
+    with pytest.raises(model.ModelError):
+        model.line_leakage([2] + [1] * 9, [1] * 10, one, two)
+
+
+@pytest.mark.parametrize("leak_one, leak_two", [(LEAK_ONE, LEAK_TWO), (LEAK_TWO, LEAK_ONE)])
+def test_worst_patterns_both_orders(leak_one, leak_two):
+    scalars, tables = ideal()
+    scalars["leak_one_a"], scalars["leak_two_a"] = leak_one, leak_two
+    race = model.Treslide(scalars, tables)
+    # two columns: the off rows favour the runner-up by whichever pattern leaks more
+    for count in (1, 5, 10):
+        assert race.race_terms(count)["leak_shift"] == close(
+            (10 - count) * abs(leak_one - leak_two) / UNIT, 1e-9)
+    found = race.decisions()
+    if leak_one > leak_two:
+        # the empty column holds ones on its ten off rows, the reference zeros;
+        # the single column holds zeros elsewhere, the reference's active row leaks
+        assert found["none"]["leak_shift"] == close(10 * (leak_one - leak_two) / UNIT, 1e-9)
+        assert found["one"]["leak_shift"] == close(-leak_one / UNIT, 1e-9)
+    else:
+        # zeros leak more: no pattern of the empty column beats the reference's
+        # zeros, and the single column is weakest with ones on its off rows
+        assert found["none"]["leak_shift"] == 0
+        assert found["one"]["leak_shift"] == close((8 * leak_one - 9 * leak_two) / UNIT, 1e-9)
+
+
+def test_leakage_moves_the_rates_the_right_way():
+    scalars, tables = ideal()
+    base = model.Treslide(scalars, tables)
+    scalars["leak_one_a"] = 2 * LEAK_ONE
+    more = model.Treslide(scalars, tables)
+    # more leakage through one off switch favours the runner-up, the empty
+    # columns and the reference of one against none
+    base_rate, base_decisions = base.error_rate([0.5], count=1)[0], base.decisions()
+    more_decisions = more.decisions()
+    assert more.error_rate([0.5], count=1)[0] > 2 * base_rate
+    assert more_decisions["none"]["rate"] > 2 * base_decisions["none"]["rate"]
+    assert more_decisions["one"]["rate"] > base_decisions["one"]["rate"]
+    scalars["leak_one_a"], scalars["leak_two_a"] = LEAK_ONE, 2 * LEAK_TWO
+    less = model.Treslide(scalars, tables)
+    assert less.error_rate([0.5], count=1)[0] < base_rate
+    assert less.decisions()["none"]["rate"] < base_decisions["none"]["rate"]
 
 
 def test_error_rate_falls_with_margin():
@@ -295,9 +494,11 @@ def test_error_rate_falls_with_margin():
     rates = race.error_rate()
     assert 0 < rates[0] < 0.5
     assert all(later < sooner for sooner, later in zip(rates, rates[1:]))
-    # at a margin of the inhibit window the two columns are even
-    window = race.inhibit_delay / race.count_spacing()
-    assert race.error_rate([window])[0] == close(0.5, 1e-6)
+    # at a margin of the inhibit window and the five off rows' leakage the two
+    # columns are even
+    window = race.race_terms()["window"]
+    even = window + 5 * (LEAK_ONE - LEAK_TWO) / UNIT
+    assert race.error_rate([even])[0] == close(0.5, 1e-6)
 
 
 def test_error_rate_grows_with_mismatch():
@@ -323,6 +524,14 @@ def test_tt_results_agree_with_the_transistors():
     assert race.crossing(1) == close(TT_COLUMN_CROSSING_ONE, 0.05)
     assert race.unit_current == close(10.1e-9, 0.02)
     assert race.ramp_slope == close(18.8e3, 0.02)
+
+
+def test_tt_spacing_agrees_with_the_transistors():
+    # the drawn column alone spaces its trips at counts 5 and 6 as the model
+    # does, 0.506 us against 0.514 us
+    race = model.Treslide(*model.read_results(TT_RESULTS.read_text()))
+    assert race.crossing(6) == close(TT_COLUMN_CROSSING_SIX, 0.05)
+    assert race.count_spacing() == close(TT_COLUMN_CROSSING - TT_COLUMN_CROSSING_SIX, 0.05)
 
 
 def test_results_round_trip():
@@ -544,3 +753,11 @@ def test_line_rows():
                                                                      [0.1, 5.9e-8, 2e-10]]
     with pytest.raises(bench.BenchError):
         bench.line_rows(column, [[0.0, 3e-10], [0.2, 2e-10]])
+
+
+def test_crossings_in_count_order():
+    bench.check_crossings({1: 6.4e-6, 5: 3.45e-6, 6: 2.94e-6})
+    with pytest.raises(bench.BenchError, match="sooner"):
+        bench.check_crossings({1: 6.4e-6, 5: 2.94e-6, 6: 3.45e-6})
+    with pytest.raises(bench.BenchError, match="sooner"):
+        bench.check_crossings({1: 3.0e-6, 5: 3.45e-6, 6: 2.94e-6})

@@ -74,7 +74,7 @@ module treslide_logic_tb;
   bit         reference_dead = 1'b0;
   bit         array_silent = 1'b0;
   bit         reference_plan [$];    // calibration races, fired or silent
-  logic [7:0] stuck_fired = '0;      // trip at once in every race
+  logic [8:0] stuck_fired = '0;      // trip at once in every race, bit 8 the reference
   logic [7:0] stuck_silent = '0;     // never trip
   int         race_number = 0;
 
@@ -122,9 +122,10 @@ module treslide_logic_tb;
               : !reference_dead && !array_silent;
     drives[8] = 1'b1;
 
-    // stuck columns, a stuck-fired one trips 50 ns into the race
-    for (int column = 0; column < 8; column++) begin
-      if (stuck_silent[column])
+    // Stuck latches. Every stuck-fired one trips 50 ns into the race, so two
+    // or more of them latch together within the inhibit delay.
+    for (int column = 0; column < 9; column++) begin
+      if (column < 8 && stuck_silent[column])
         alive[column] = 1'b0;
       if (stuck_fired[column])
         alive[column] = 1'b1;
@@ -132,7 +133,7 @@ module treslide_logic_tb;
 
     for (int column = 0; column < 9; column++) begin
       trip[column] = alive[column] ? trip_time(units[column]) : 1.0e9;
-      if (column < 8 && stuck_fired[column])
+      if (stuck_fired[column])
         trip[column] = 50.0;
       if (drives[column] && trip[column] + InhibitDelay < inhibit)
         inhibit = trip[column] + InhibitDelay;
@@ -351,6 +352,7 @@ module treslide_logic_tb;
   int          start_periods;
   int          edges_before [4];
   int          last_winner;
+  int          boosts_before;
   logic [31:0] before_repeat;
 
   function automatic int trimmed_code(input int column);
@@ -457,6 +459,28 @@ module treslide_logic_tb;
     x_in = 10'b00010_00000;
     read_out("one against none", 1'b1, 1'b0, 2);
 
+    // column 5 alone, so that winner differs from the column of the next race
+    wait_phase(4);
+    write_weights('0, '0);
+    weight[5] = 10'b00010_00000;
+    read_out("column 5 against none", 1'b1, 1'b0, 5);
+
+    // A column and the reference latch in the same race. Neither valid nor
+    // none may be read, and winner keeps the last valid decision.
+    wait_phase(4);
+    write_weights('0, '0);
+    x_in = '0;
+    stuck_fired = 9'b1_0000_0100;
+    read_out("column 2 with the reference", 1'b0, 1'b0, 5);
+    check_race("column 2 with the reference", 9'b1_0000_0100);
+
+    // two columns and the reference
+    wait_phase(4);
+    stuck_fired = 9'b1_0100_0010;
+    read_out("columns 1 and 6 with the reference", 1'b0, 1'b0, 5);
+    check_race("columns 1 and 6 with the reference", 9'b1_0100_0010);
+    stuck_fired = '0;
+
     // half unit off on rank
     wait_phase(4);
     rank = 1'b1;
@@ -528,6 +552,41 @@ module treslide_logic_tb;
     report_codes();
     write_weights('0, '0);
 
+    // The reference fires in calibration races 1, 2 and 37 to 40. The last
+    // search race is the 40th period, and its decision must stand.
+    pulse_reset();
+    reference_dead = 1'b1;
+    reference_plan = '{1, 1};
+    repeat (34) reference_plan.push_back(1'b0);
+    repeat (4) reference_plan.push_back(1'b1);
+    cal_periods = 0;
+    write_weights(AllRows, AllRows);
+    request_calibration();
+    wait_calibration_end(50);
+    @(negedge clk);
+    check(cal_done && !cal_fail && !cal && cal_periods == 40,
+          $sformatf("search ending in race 40: %0d periods, expected 40 with cal_done",
+                    cal_periods));
+    check(codes_expected() && !fault, "search ending in race 40: every column at its code");
+    report_codes();
+
+    // races 1, 2 and 38 to 41, one bit still open after the 40th period
+    pulse_reset();
+    reference_plan = '{1, 1};
+    repeat (35) reference_plan.push_back(1'b0);
+    repeat (4) reference_plan.push_back(1'b1);
+    cal_periods = 0;
+    write_weights(AllRows, AllRows);
+    request_calibration();
+    wait_calibration_end(50);
+    @(negedge clk);
+    check(cal_fail && !cal_done && !cal && cal_periods == 40,
+          $sformatf("search cut after race 40: cal_fail after %0d periods, expected 40",
+                    cal_periods));
+    check(trim == {8{4'b0001}} && xb == RowsOff, "mid-code after a search cut at race 40");
+    reference_plan.delete();
+    write_weights('0, '0);
+
     // reference never fires
     pulse_reset();
     reference_dead = 1'b1;
@@ -541,6 +600,23 @@ module treslide_logic_tb;
     check(xb == RowsOff && trim == {8{4'b0001}} && !half, "idle after cal_fail");
     wait_periods(3);
     check(cal_fail && !cal, "stays failed");
+
+    // cal_start held high through a cal_fail runs one calibration only
+    boosts_before = boost_cycles;
+    cal_periods = 0;
+    write_weights(AllRows, AllRows);
+    wait_phase(2);
+    cal_start = 1'b1;
+    wait_calibration_end(50);
+    @(negedge clk);
+    check(cal_fail && !cal && cal_periods == 40,
+          $sformatf("start held: cal_fail after %0d periods, expected 40", cal_periods));
+    wait_periods(4);
+    check(cal_fail && !cal && cal_periods == 40 && boost_cycles == boosts_before + 1,
+          "no restart while start is held");
+    cal_start = 1'b0;
+    wait_periods(2);
+    check(cal_fail && !cal && boost_cycles == boosts_before + 1, "no start on the falling edge");
 
     // reference lost during the search
     reference_plan = '{1, 1, 1, 1};

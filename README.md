@@ -13,12 +13,16 @@ other latch. A 4-bit trim DAC in each column is set at start-up by successive ap
 a reference column held at mid-code.
 
 A ramp period is five cycles of the logic's 500 kHz clock: one cycle (2 us) of precharge, in which
-the ramp returns to the replica level and the summing lines and latches reset, and an 8 us race.
-The logic reads the latches once, at the end of the race, so its outputs follow the race start by
-8 us whatever the winner's trip time. A column with a single active cell against seven empty
-columns and the empty reference, the slowest decision, trips 5.86 to 6.71 us into the race at the five
-corners (section 2). The logic raises none when only the reference fired, and fault when nothing
-fired or a trim code ended at either end of its range.
+the ramp returns to the replica level and the summing lines and latches reset, and four cycles
+(8 us) of race. The logic reads the latches once, at the end of the race, so its outputs follow
+the race start by 8 us whatever the winner's trip time. The logic raises none when only the
+reference fired, and fault when nothing fired or a trim code ended at either end of its range.
+
+The slowest decision is none. With every row off, the reference, at one and a half units, must
+trip before the edge that reads the latches. It trips 6.61 to 7.68 us into the race at the five
+corners, and at ss 1.32 V 70 C, a crossing of the specification's ranges, not within the race, so
+the logic reads fault on an empty input there (sections 2 and 5). A single active cell against
+seven empty columns and the empty reference trips 5.86 to 6.71 us into the race.
 
 One column with its trim DAC is drawn by a Magic Tcl script from the kit's device generators
 (layout/treslide_column.tcl), and its extracted netlist is the column of every whole-circuit
@@ -49,32 +53,11 @@ The blocks and their main nets are shown below. Each block is one hand-written S
 
 ## 2 Results
 
-The figures below come from the second release's run, `.ci/run` on a clean clone of commit
-63b8b40, started 2026-12-25 at 17:59 UTC with an empty HOME on the eight cores of this
-machine. It runs `signoff run` on signoff/treslide.toml (kind models: the whole IP, the model, the
-logic and its flow) and signoff/treslide_column.toml (kind analog: the drawn column) side by side.
-Its verdict was SIGNOFF PASS for both configurations, and it took 56.8 minutes of wall time.
-Three clean-clone runs of the same benches, circuits and logic earlier that day, from 13:00 to
-16:46 UTC, before these were committed as they stand, took 59.4, 64.0 and 62.0 minutes, passed
-both configurations and gave every figure of the benches exactly as this run; only the CPU times
-moved (in the first two of them, trim seeds 1,069 to 1,274 CPU-s, race runs 959 to 1,038 CPU-s,
-6.9 and 7.0 CPU-hours of ngspice in the benches). A clean-clone run of the next commit, 5380086,
-which changed only the documents, started 19:59 UTC the same day, passed both configurations with
-the same figures and took 64.3 minutes (trim seeds 1,124 to 1,288 CPU-s, race runs 1,058 to 1,122
-CPU-s, 7.3 CPU-hours of ngspice in the benches). The specification aims at 30 minutes for CI; the run misses that aim, and meets
-the 85 minutes that this step of the release allows. Corners are those of signoff/treslide.limits.toml: tt
-1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C.
-
-In every whole-circuit bench (race, trim, column, rank) and in the model bench, the columns are the
-drawn column's extracted netlist. The bias, ramp, inhibit, reference column and wiring stay
-schematics with estimated wire loads. The extracted summing line is 27.5 fF against the 25 fF that
-the schematic estimates (5.81 fF to vssa, 3.59 fF to vdda and 18.12 fF to signal nets, of which
-the latch's rstb with 3.68 fF is the largest). These are the wiring capacitors on the sum net
-of the netlist that `signoff extract signoff/treslide_column.toml treslide_column` writes, on
-commit 245608f; the column's layout has not changed since.
-
-The rows of the specification and of the project are below. "Extracted" means that the columns
-of the bench are the drawn column's extracted netlist, with the other blocks as schematics.
+The rows of the specification and of the project are below, with the figures of the second
+release's run (`.ci/run` on a clean clone of commit 63b8b40, described below the table), and for
+the rows added since, of the design review's clean-clone run of 62cbb93 and of the race bench at
+the crossings (doc/crossings.md). "Extracted" means that the columns of the bench are the drawn
+column's extracted netlist, with the other blocks as schematics.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -100,18 +83,46 @@ of the bench are the drawn column's extracted netlist, with the other blocks as 
 | ramp_slope (project row): ramp slope, node loaded by nine sinks | 19 to 21 mV/us | 19.75 mV/us | tt | schematic | met |
 | one_against_none (project row): one active cell beats seven empty columns and the empty reference | at least 1 | 1 | all five corners | extracted column | met |
 | idle_none (project row): every row off, the logic reports none | at least 1 | 1 | all five corners | extracted column | met |
+| none_margin (project row): every row off, the reference's trip ahead of the edge that reads the latches | at least 1.0 us | 0.32 us | fs, run of 62cbb93 | extracted column | unmet, pending |
+| none_margin_hot (project row): the same at ss 1.32 V 70 C | at least 0.9 us | no trip within the race (fault read) | ss 1.32 V 70 C, race bench at the crossings | extracted column | unmet, pending |
 | empty_pattern (project row): no active cell after calibration, logic reports none | at least 1 | 1 in every seed | tt, 16 seeds | extracted column | met |
+| empty_ref_trip_sigma (project row, printed): sigma of the reference's trip in the trim bench's empty race | none | given by the next sign-off run | tt, 16 seeds | extracted column | printed |
 | unit_current (project row): unit source current from the model's block run | 9 to 11 nA | 10.06 to 10.15 nA | all five corners | schematic unit and bias | met |
 | logic_current (project row, stretch): logic supply current at 500 kHz, routed, one decision per period | at most 1 uA | 0.604 uA | typical library | routed netlist | met |
 | goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.576 uA | tt | | met |
+| goal none_margin_hot_over_4p5_sigma_us: none_margin_hot less 4.5 times empty_ref_trip_sigma | at least 0 | given by the next sign-off run | | | unmet while none_margin_hot is |
+
+Five clean-clone runs of these benches and circuits on the eight cores of this machine took 56.8 to
+64.3 minutes of wall time, against the specification's aim of 30 minutes for CI
+(doc/failures/cpu_budget.md, section 7).
+
+The second release's run is `.ci/run` on a clean clone of commit 63b8b40, started 2026-12-25 at
+17:59 UTC with an empty HOME. It runs `signoff run` on signoff/treslide.toml (kind models: the
+whole IP, the model, the logic and its flow) and signoff/treslide_column.toml (kind analog: the
+drawn column) side by side. Its verdict was SIGNOFF PASS for both configurations, and it took
+56.8 minutes. Corners are those of signoff/treslide.limits.toml: tt 1.20 V 27 C, ss 1.08 V 0 C,
+ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C. The rows none_margin and none_margin_hot are unmet
+in the design as it stands, so the next sign-off run will leave them in signoff/pending with
+SIGNOFF OPEN (section 5).
+
+In every whole-circuit bench (race, trim, column, rank) and in the model bench, the columns are the
+drawn column's extracted netlist. The bias, ramp, inhibit, reference column and wiring stay
+schematics with estimated wire loads. The extracted summing line is 27.5 fF against the 25 fF that
+the schematic estimates (5.81 fF to vssa, 3.59 fF to vdda and 18.12 fF to signal nets, of which
+the latch's rstb with 3.68 fF is the largest). These are the wiring capacitors on the sum net
+of the netlist that `signoff extract signoff/treslide_column.toml treslide_column` writes, on
+commit 245608f; the column's layout has not changed since.
 
 The IP draws 1.576 uA at tt: 0.972 uA for the analog part (race bench) and 0.604 uA for the
 logic (flow bench, typical library, of which 0.073 uA is leakage). At the fast library corner
-(1.32 V, -40 C) the logic draws 0.735 uA; that library is cold, so the figure holds no hot
-leakage, and the kit's only hot library (slow, 1.08 V, 125 C) was not run for power. The specification's stretch row of 1 uA is written on the analog current and
-is met there; the IP's total misses 1 uA.
+(1.32 V, -40 C) the logic draws 0.735 uA. That library is cold, so the figure holds no hot
+leakage, and the kit's only hot library (slow, 1.08 V, 125 C) was not run for power. The
+specification's stretch row of 1 uA is written on the analog current and is met there, while the
+IP's total misses 1 uA.
 
-Figures that the benches print besides the rows, from the same run:
+The benches print the figures below besides the rows. They come from the same run, except that
+the reference's trip in the idle race is read from that run's raw trip times (the same in the run
+of 62cbb93), and the summing lines' residual and kick are printed from the next sign-off run on.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -119,10 +130,12 @@ Figures that the benches print besides the rows, from the same run:
 | race: winner output (valid with the winner at the logic's pins) after the race start, us | 7.989 | 7.989 | 7.991 | 7.989 | 7.989 |
 | race: winning latch set after the race start, us | 2.84 | 2.84 | 2.71 | 2.77 | 2.98 |
 | race: winner's lead over the runner-up's trip, us | 0.91 | 0.87 | 0.91 | 0.84 | 1.02 |
-| race: highest summing line at the fall of rst, mV | 34.8 | 4.5 | -2.1 | 23.8 | 39.4 |
+| race: highest summing line 50 ns before the race start (reset residual), mV | next run | next run | next run | next run | next run |
+| race: highest summing line in the 200 ns after rst falls (kick), mV | next run | next run | next run | next run | next run |
 | race: trim codes of the eight columns | all 10 | all 10 | all 11 | all 10 | all 10 |
 | race: vbp rise over the pattern race, mV | 1.28 | 1.40 | 1.92 | 1.55 | 1.09 |
 | race, idle: the logic reads none | yes | yes | yes | yes | yes |
+| race, idle: the reference's trip after the race start (the none decision's time), us | 7.20 | 7.19 | 6.61 | 6.94 | 7.68 |
 | race, idle: first empty column's trip after the reference's, us | 0.63 | 0.68 | 0.21 | 0.63 | none in the race |
 | race, one cell: column 3 trips after the race start, us | 6.27 | 6.22 | 5.86 | 6.02 | 6.71 |
 | race, one cell: column 3's lead over the reference's trip, us | 0.76 | 0.78 | 0.81 | 0.75 | 0.81 |
@@ -143,27 +156,28 @@ Figures that the benches print besides the rows, from the same run:
 | model: one count against none, error rate (estimate) | 1.3e-4 | 3.2e-4 | 3.9e-2 | 3.5e-4 | 2.9e-5 |
 
 The winner delay is the rise of valid with the expected winner at the logic's pins. The logic reads
-the latches once, at the period's last edge, so it is 8 us and a clock-to-output delay at every
-corner, and the winning latch's own rise (latch delay) comes 2.7 to 3.0 us into the race. The
-idle race is the first normal period (74.5 to 84.5 us: every row off, ones in the columns, zeros in
-the reference). Its reference, with one and a half units, trips first at every corner, and the logic
-reads none. The empty columns trip on leakage alone after it: 0.21 us after the reference at ff,
-and at fs only in the next period. The one-cell race drives row 0 alone after one wordline pulse
-has rewritten it with a single one in column 3; every other column is empty, and the reference is
-empty with its half unit on.
+the latches once, at the fourth rising clock edge after the race start, so the delay is 8 us and a
+clock-to-output delay at every corner, and the winning latch's own rise (latch delay) comes 2.7 to
+3.0 us into the race. The idle race is the first normal period (74.5 to 84.5 us), with every row
+off, ones in the columns and zeros in the reference. Its reference, with one and a half units, is
+the slowest line that must trip, and its trip is the none decision's time. It trips first at every
+corner and the logic reads none, but at fs it trips 7.68 us into the race, 0.32 us ahead of the
+read edge against the 1.0 us that none_margin asks. The empty columns trip on leakage alone after
+the reference, 0.21 us after it at ff, and at fs only in the next period. The one-cell race drives
+row 0 alone after one wordline pulse has rewritten it with a single one in column 3. Every other
+column is empty, and the reference is empty with its half unit on.
 
-The highest summing line at the fall of rst reads up to 39.4 mV (fs), against -3.05 to -0.61 mV in
-the first release's sign-off run, with the same measurement in the pattern race. The cause has not
-been isolated in a run. The figure stays more than 270 mV below the detector's trip at every corner
-(273 to 502 mV, model bench).
+The race bench of this run read each summing line at rst's 50% crossing, inside the edge, where the
+latch's rstb couples 3.68 fF into the line. Its highest figure, 39.4 mV at fs, held part of that
+kick, depending on where a timepoint landed, and is no reset residual (design review, row E4). The
+bench now reads the residual 50 ns before the race starts (sum_residual_max_mv) and the kick as
+the peak in the 200 ns after rst falls (sum_kick_max_mv).
 
 In the 16 trim seeds the count spacing near count 5 was 0.37 to 0.51 us, and the trim codes
 6 to 13. After trim the mean error was +0.077 count with 127 of 128 columns positive
 (doc/failures/trim_offset.md). In the empty race the reference tripped in every seed, and the
-logic reported none in every seed. The race bench's bias_ready_us reads 70 us at every corner: it
-is the last of its eight samples, because vbp at the race starts moves by more than its 0.3 mV
-bound as the trim codes change in calibration, so it is not a settling time. The bias bench gives
-32.9 to 38.9 us at the crossings (doc/crossings.md).
+logic reported none in every seed. The bias settles 32.9 to 38.9 us after boost at the nine
+crossings (bias bench, doc/crossings.md). The race bench prints no bias figure.
 
 The vbp rise is common to every column (doc/failures/vbp_kick.md). The column bench's seven
 stand-in columns swing together, so its figure is the harder case, and the race bench's is the
@@ -183,34 +197,13 @@ while the two configurations shared the eight cores. The table gives every bench
 | ramp | tt | 4.5 | 3,835 | 196 | 10,484 |
 | model | five corners, eleven decks each | 25.6 to 29.0 a corner | not printed | not printed | not printed |
 
-The logic and flow benches run no ngspice: in the run they took about 13 s and 271 s of wall
-time (their log files' times). The faults reran their rows (ramp and model at five corners, the logic bench twice) in 69 s, and the drawn column's layout fault its DRC in 10 s.
-
-The whole `.ci/run` took 56.8 minutes of wall time, and its benches 6.6 CPU-hours of ngspice (23,665 CPU-s, the faults' reruns left out), against
-the first release's 64.0 to 71.2 minutes and 8.5 CPU-hours in its three clean-clone runs of that
-day, and against 79.5 minutes and 9.85 CPU-hours in a clean-clone run of 8f8320a on the same
-machine later that day, so the machine's speed varies by about a fifth. The specification's aim of
-30 minutes is missed, and the ceiling of 85 minutes for this step is met. Of the two CPU gates of
-the corners work, the whole run within 60 minutes was met by this run by 3.2 minutes and by the first of the
-three earlier runs of the same benches by 0.6 minutes, and missed by the other two (64.0 and 62.0
-minutes) and by the later run of 5380086 (64.3 minutes), so it is not held; a trim seed at 1,000 CPU-s or less at tt is missed (988 to 1,162
-CPU-s in the run, 14 of the 16 seeds over 1,000; doc/failures/cpu_budget.md, section 6).
-
-The logic's clock at 500 kHz, the column runs dropped from the models configuration and the added
-periods were timed on 2026-12-25 at tt, before (commit 8f8320a) and after (the race bench and
-stimulus as committed in 63b8b40), six runs side by side on the eight cores, with one more race run on the
-machine for most of that time:
-
-| Run | CPU-s before | CPU-s after | Timepoints before | Timepoints after |
-|---|---|---|---|---|
-| race bench (two periods added, 10 us longer) | 997 | 1,009 | 30,178 | 31,191 |
-| trim seed 1 | 1,223 | 1,188 | 36,247 | 33,900 |
-| trim seed 2 | 1,212 | 1,156 | 36,421 | 34,352 |
-
-The race bench's idle race is its first normal period, which the first release already simulated,
-and the one-cell case costs one wordline pulse and one period; half the clock edges paid for them.
-Dropping the models configuration's five column runs saves about 1,500 CPU-s of a sign-off (285 to
-318 CPU-s a run in the first release's sign-off run).
+The logic and flow benches run no ngspice. In the run they took about 13 s and 271 s of wall time
+(their log files' times). The faults reran their rows (ramp and model at five corners, the logic
+bench twice) in 69 s, and the drawn column's layout fault its DRC in 10 s. The whole `.ci/run` took
+56.8 minutes of wall time, and its benches 6.6 CPU-hours of ngspice (23,665 CPU-s, the faults'
+reruns left out). The machine's speed varies by about a fifth between runs of the same design.
+The earlier runs, the timing of the change to 500 kHz and the CPU gates are in
+doc/failures/cpu_budget.md, sections 6 and 7.
 
 ### Benches
 
@@ -275,7 +268,11 @@ While designing, one bench at one corner is run with
 
 `make crossings` runs the short benches of every block (ramp, bias, latch and column) and the race
 bench at the crossings of the specification's ranges that the five sign-off corners leave out, from
-mk/crossings.toml. It is not part of CI; its last results are in doc/crossings.md.
+mk/crossings.toml. It is not part of CI, and its last results are in doc/crossings.md.
+
+`make lowend` runs the race bench on four fixed mismatch seeds at tt, fs 1.32 V 70 C and ff 1.32 V
+70 C, from mk/lowend.toml, and bench/lowend.py prints each seed's idle and one-cell decisions, the
+reference's margin to the read edge and the one-cell column's lead. It is not part of CI.
 
 ## 4 Notes on the tools
 
@@ -317,41 +314,62 @@ mk/crossings.toml. It is not part of CI; its last results are in doc/crossings.m
 
 ## 5 What remains
 
-signoff/pending is empty after the run of section 2, in which both configurations gave SIGNOFF
-PASS with every locked row met. What that run does not show, or shows missed, is below.
+Both configurations gave SIGNOFF PASS in the run of section 2. The rows none_margin and
+none_margin_hot, added since, are unmet, so the next sign-off run will leave them in
+signoff/pending with SIGNOFF OPEN until the column's margins are resized. What is not met is
+below.
 
-- Only the column is drawn. The bias, ramp, inhibit, reference column and the array's wiring are
-  schematics with estimated loads, and the whole IP has no layout.
+- The none decision comes late. With every row off the reference trips 7.68 us into the 8 us race
+  at fs, 0.32 us ahead of the read edge against the 1.0 us of none_margin, and at ss 1.32 V 70 C
+  it does not trip within the race, so the logic reads fault on an empty input there against the
+  0.9 us of none_margin_hot (doc/crossings.md, doc/failures/reference_late_hot.md). Mismatch of the
+  reference's own devices and of the ramp moves the trip by an estimated sigma of 0.17 to 0.21 us
+  (design review, rows E1, G2 and G3). The goal none_margin_hot_over_4p5_sigma_us cannot be met
+  while none_margin_hot is not.
+- The none and one-against-none decisions have too little margin for mismatch and leakage. The
+  sink's gain error, the calibration rows' unit mismatch, the trim residual and the off switches'
+  leakage (0.35 nA a switch at ff 1.32 V 70 C) together leave both decisions short of 4.5 sigma by
+  the design review's arithmetic (rows D3, D4, F4 and G1). The model's none and one-against-none
+  rates in section 2 come from the model of that run, which took one empty column rather than any
+  of eight and a reference holding ones where it holds zeros, and its error rate against margin
+  was the count-5 case alone (design review, rows E7 and E8). The next sign-off run gives the
+  corrected rates.
 - The IP's total current at typical, 1.576 uA with its logic, misses the stretch figure of
   1 uA, which the specification's stretch row sets on the analog current alone (section 2).
-- The CPU gate of 1,000 CPU-s a trim seed is missed, and the 60-minute gate for the whole run was
-  met by two clean-clone runs (56.8 and 59.4 minutes) and missed by three (64.0, 62.0 and 64.3
-  minutes) of the same benches (section 2 and doc/failures/cpu_budget.md). The specification's aim of 30 minutes for CI is missed.
+- A sign-off takes 56.8 to 64.3 minutes on eight cores, against the specification's aim of
+  30 minutes for CI, and a trim seed takes more than 1,000 CPU-s at tt
+  (doc/failures/cpu_budget.md).
+
+The sign-off leaves the checks below out.
+
+- Only the column is drawn. The bias, ramp, inhibit, reference column and the array's wiring are
+  schematics with estimated loads, and the whole IP has no layout. The drawn column does not tile
+  yet, and a reference drawn as the same tile must keep its own drv (design review, rows D10 and
+  F2).
+- On the drawn column the sign-off runs the kit's DRC deck, LVS and a capacitance-only
+  extraction. The antenna and density rules are not run, the extracted netlist holds no wire
+  resistance, and its row, column_rank_6_7, is judged at the five corners on identical devices,
+  without mismatch.
 - The specification asks for a script of the project's own that measures LU.b (every N+ area
   outside a well within 20 um of a substrate tie) and the wide-metal spacings. It is not written.
   The kit's DRC deck, which signoff runs on the drawn column, holds both rules, and a script of
-  the project's own would judge again what that command checks, which the project does not do
-  (design review, row P4). The planted layout fault breaks LU.b and is caught by that DRC.
-- The race bench's bias_ready_us is the last of its samples at every corner, not a settling time
-  (section 2).
-- At the crossing ss 1.32 V 70 C, outside the sign-off corners, the reference did not trip within
-  the idle race, and the logic read fault instead of none; at the hot crossings it trips 7.7 to
-  7.8 us into the 8 us race (doc/crossings.md, doc/failures/reference_late_hot.md). Not repaired
-  in this step; the next one resizes the sink, the ramp and the reference.
+  the project's own would judge again what that command checks (design review, row P4). The
+  planted layout fault breaks LU.b by leaving no substrate tie at all, so the rule's 20 um bound
+  is not tested on this layout (design review, row D12).
+- The race bench's decisions run on identical devices, and the trim bench's mismatch seeds run at
+  tt only. `make lowend` runs the idle and one-cell decisions on four fixed mismatch seeds at tt,
+  fs 1.32 V 70 C and ff 1.32 V 70 C outside CI, and its full run waits for the column's new sizes
+  (design review, row E5).
 - The race bench runs with a largest step of 120 ns, because at 100 and 80 ns it stopped with
   "Timestep too small" at ss where the eight identical columns trip together in the idle race.
   At two of the nine crossings it still stops where identical empty columns trip together
-  (doc/failures/idle_race_timestep.md), so the step holds the five sign-off corners only.
-- The highest summing line at the fall of rst reads up to 39.4 mV against -3.05 to -0.61 mV in
-  the first release, and the cause has not been isolated in a run (section 2).
-- The none and one-against-none error rates are the model's estimates (doc/datasheet.md,
-  section 7). At ff 1.32 V 70 C they are high: the model gives 4.0e-3 for an empty array read as
-  a column and 3.9e-2 for one active cell read as none, because each off switch leaks 0.35 nA
-  there and narrows the two decisions' worst margins to 0.27 and 0.13 unit (0.50 and 0.37 at tt).
-  The race bench, which has no mismatch, reads both decisions right at every corner. This is the
-  leakage case of the design review's row D4, which the next step of the release takes up.
+  (doc/failures/idle_race_timestep.md, design review, row E3). Of the crossings only
+  ss 1.32 V 70 C is in the sign-off, through none_margin_hot.
+- The latch's reset line runs beside the summing line and couples 3.68 fF into it as the race
+  starts. The race bench prints that kick from the next sign-off run on (design review, rows D11
+  and E4).
 - The specification leaves a row decoder, the write periphery and wider columns to a later
   release.
 
-doc/design_review.rst gives the review's findings and the run that covers each, and
-doc/datasheet.md the IP's characteristics from the run of section 2.
+doc/design_review.rst gives the review's findings, the work that repairs each open one and the run
+that covers each, and doc/datasheet.md the IP's characteristics from the run of section 2.

@@ -8,10 +8,25 @@ reltol 5e-4, trtol 1). The column bench covers the drawn column's extracted netl
 trim, reference column, ramp, bias and inhibit blocks together, with the logic through d_cosim. The
 other blocks are schematics.
 
-The runs below were made on 2026-12-25 on the circuits and benches of commit 245608f, with
-mk/crossings.toml as committed beside this table: the ramp, bias and latch benches with `signoff
-sim mk/crossings.toml ramp bias latch -j 2`, and the column bench with `signoff sim
-mk/crossings.toml column -j 8`. `make crossings` runs all four.
+`make crossings` runs the ramp, bias, latch, column and race benches at the nine crossings. The
+rows that mk/crossings.toml holds there, and the runs that last held them, are below. Every run
+was made on 2026-12-25 with the drawn column's extracted netlist.
+
+| Row | Bench | Last held by |
+|---|---|---|
+| latch_second_blocked | latch | the run of 245608f (section 1) |
+| column_rank_6_7 | column | the run of 245608f (section 1), with the logic at 1 MHz |
+| one_against_none | race (the column bench until 63b8b40) | the race bench of 63b8b40 (section 3), and before it the column bench of 245608f (section 1) |
+| idle_none | race | the race bench of 63b8b40 (section 3) |
+
+The ramp slope, bias settling and unit current have no row at the crossings and are printed
+(section 1). Of the crossings, the sign-off itself runs only ss 1.32 V 70 C, where the row
+none_margin_hot holds the none decision's margin to the read edge.
+
+The runs of section 1 were made on the circuits and benches of commit 245608f, with
+mk/crossings.toml as committed then: the ramp, bias and latch benches with `signoff sim
+mk/crossings.toml ramp bias latch -j 2`, and the column bench with `signoff sim mk/crossings.toml
+column -j 8`.
 
 ## 1 Results
 
@@ -34,12 +49,12 @@ time for vbp to come within 1% of its final current after boost (doc/failures/bi
 
 ## 2 Findings
 
-Every block worked and every row held at every crossing, so no block was mended and no case was
-added as a row. The latest trip of the single active cell, 6.82 us into the 8 us race, is at ss
-1.32 V 70 C. Hot crossings are the slow ones for that case, because n U_T grows with temperature
-while the ramp keeps its slope. The detector trip ranges from 0.21 V (ff, 70 C) to 0.45 V (ss,
-0 C). The ramp slope, which the project row holds at tt only, stays between 18.8 and 21.3 mV/us,
-and the trim code of the extracted column between 9 and 11, well inside the range of 0 to 15.
+In these runs every block worked and every row held at every crossing, so no block was mended. The
+latest trip of the single active cell, 6.82 us into the 8 us race, is at ss 1.32 V 70 C. Hot
+crossings are the slow ones for that case, because n U_T grows with temperature while the ramp keeps
+its slope. The detector trip ranges from 0.21 V (ff, 70 C) to 0.45 V (ss, 0 C). The ramp slope,
+which the project row holds at tt only, stays between 18.8 and 21.3 mV/us, and the trim code of the
+extracted column between 9 and 11, well inside the range of 0 to 15.
 
 An earlier run of the same benches on 2026-12-25 left the column out of the crossings'
 configuration, so its column bench simulated the schematic column, which lacks the summing-line
@@ -48,29 +63,32 @@ held there as well. mk/crossings.toml now names the drawn column, as the sign-of
 
 ## 3 The race bench at the crossings
 
-The one-against-none case has since moved from the column bench to the race bench, which races one
-active cell in column 3 against seven calibrated empty columns and the empty reference, and the race
-bench also reads the idle case (every row off). mk/crossings.toml runs the race bench for the rows
-one_against_none and idle_none, and the column bench for column_rank_6_7 alone, so the one-cell
-columns of the table above are the column bench's of commit 245608f. The race bench ran at the nine
-crossings on 2026-12-25 with `signoff sim mk/crossings.toml race -j 8`, on the benches and
-circuits as committed in 63b8b40 (extracted column, largest step 120 ns):
+The race bench races one active cell in column 3 against seven calibrated empty columns and the
+empty reference, and reads the idle case (every row off, ones in the columns, zeros in the
+reference). mk/crossings.toml runs it for the rows one_against_none and idle_none, and the column
+bench for column_rank_6_7 alone, so the one-cell columns of the table in section 1 are the column
+bench's of commit 245608f. The race bench ran at the nine crossings with `signoff sim
+mk/crossings.toml race -j 8`, on the benches and circuits as committed in 63b8b40 (largest step
+120 ns). The reference's trip in the idle race is the none decision's time, read from the run's
+raw trip times (doc/failures/reference_late_hot.md).
 
-| Crossing | Pattern winner | Idle: none | One against none | One trips after (us) | One's lead over the reference (us) | Trim code | Supply current (uA) |
-|---|---|---|---|---|---|---|---|
-| ss, 1.32 V, 70 C | yes | no: nothing fired, fault | yes | 7.10 | 0.87 | 10 | 0.959 |
-| ff, 1.08 V, 70 C | yes | yes | yes | 6.04 | 0.84 | 11 | 1.136 |
-| ff, 1.32 V, 0 C | yes | yes | yes | 5.75 | 0.70 | 10 | 0.991 |
-| tt, 1.08 V, 0 C | yes | yes | yes | 5.90 | 0.72 | 10 | 0.950 |
-| tt, 1.08 V, 70 C | yes | yes | yes | 6.80 | 0.84 | 10 | 0.959 |
-| tt, 1.32 V, 0 C | stopped at 103.7 us | yes (read before the stop) | stopped | | | | |
-| tt, 1.32 V, 70 C | yes | yes | yes | 6.84 | 0.84 | 10 | 0.988 |
-| ff, 1.32 V, 70 C, res and cap wcs | yes | yes | yes | 6.18 | 0.87 | 11 | 1.200 |
-| ss, 1.08 V, 0 C, res and cap bcs | stopped at 83.9 us | stopped | stopped | | | | |
+| Crossing | Pattern winner | Idle: none | Idle: reference trips after (us) | One against none | One trips after (us) | One's lead over the reference (us) | Trim code | Supply current (uA) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, 70 C | yes | no: nothing fired, fault | not within the race | yes | 7.10 | 0.87 | 10 | 0.959 |
+| ff, 1.08 V, 70 C | yes | yes | 6.81 | yes | 6.04 | 0.84 | 11 | 1.136 |
+| ff, 1.32 V, 0 C | yes | yes | 6.66 | yes | 5.75 | 0.70 | 10 | 0.991 |
+| tt, 1.08 V, 0 C | yes | yes | 6.79 | yes | 5.90 | 0.72 | 10 | 0.950 |
+| tt, 1.08 V, 70 C | yes | yes | 7.76 | yes | 6.80 | 0.84 | 10 | 0.959 |
+| tt, 1.32 V, 0 C | stopped at 103.7 us | yes (read before the stop) | 6.88 | stopped | | | | |
+| tt, 1.32 V, 70 C | yes | yes | 7.83 | yes | 6.84 | 0.84 | 10 | 0.988 |
+| ff, 1.32 V, 70 C, res and cap wcs | yes | yes | 7.00 | yes | 6.18 | 0.87 | 11 | 1.200 |
+| ss, 1.08 V, 0 C, res and cap bcs | stopped at 83.9 us | stopped | stopped | stopped | | | | |
 
 Two findings stand. At ss 1.32 V 70 C the reference did not trip within the idle race, so nothing
-fired and the logic raised fault instead of none; at the hot crossings the reference trips 7.7 to
-7.8 us into the 8 us race (doc/failures/reference_late_hot.md). Two runs stopped with "Timestep too
-small" where identical empty columns trip together, in the idle race and in the one-cell race, so
-the 120 ns step of the race bench holds the five sign-off corners only
-(doc/failures/idle_race_timestep.md). Neither is repaired in this step.
+fired and the logic raised fault instead of none. At tt 1.08 V 70 C and tt 1.32 V 70 C the
+reference trips 7.76 and 7.83 us into the 8 us race, 0.24 and 0.17 us ahead of the read edge
+(doc/failures/reference_late_hot.md). The sign-off row none_margin_hot holds that margin at
+ss 1.32 V 70 C, and it is not met until the column's margins are resized (design review, row E1).
+Two runs stopped with "Timestep too small" where identical empty columns trip together, in the
+idle race and in the one-cell race, so the 120 ns step of the race bench holds the five sign-off
+corners only (doc/failures/idle_race_timestep.md, design review, row E3).

@@ -11,7 +11,9 @@ or the extracted layout. "The sign-off run" is `.ci/run` on a clean clone of com
 on 2026-12-25 in 56.8 minutes, which runs `signoff run` on signoff/treslide.toml and
 signoff/treslide_column.toml. Both configurations gave SIGNOFF PASS. In that run the race, trim,
 column, rank and model benches simulate the drawn and extracted column. The bias, ramp, inhibit,
-reference column and wiring are schematics with estimated wire loads.
+reference column and wiring are schematics with estimated wire loads. The none decision's figures
+come from the same benches in the design review's clean-clone run of 62cbb93, which changed only
+documents, and from the race bench at the crossings (doc/crossings.md).
 
 ## 1 Description
 
@@ -24,8 +26,9 @@ and a wired-OR inhibit stops the other latches.
 
 A 4-bit binary-weighted trim DAC in each column spans about one count either way in eighth-count
 steps. It is set at start-up by successive approximation against a reference column held at
-mid-code. In normal operation the reference carries one and a half units, so it wins only when no
-column has an active cell, and the logic then reports none.
+mid-code. In normal operation the reference carries one and a half units, so it trips first only
+when no column has an active cell. The logic then reports none, provided that the reference trips
+within the race (section 4).
 
 The blocks and their main nets are shown below. The analog blocks are hand-written SPICE
 subcircuits in ip/, and the control logic is SystemVerilog in rtl/.
@@ -73,20 +76,23 @@ has the pins below toward the system.
 |---|---|---|
 | clk | input | 500 kHz clock; one period is five cycles |
 | rst_n | input | asynchronous reset, low active |
-| cal_start | input | starts calibration on its rising edge (synchronised, ignored once calibrated) |
+| cal_start | input | starts calibration on its rising edge (synchronised, ignored once calibrated); after a cal_fail only a new rising edge starts another |
 | rank | input | test input: high keeps the reference's half unit off in normal operation |
 | x_in[9:0] | input | row inputs, high is active, sampled on the last clock edge of a period for the next race |
 | win[8:0] | input | win0..win7 and winref |
 | cal_done | output | high once every trim code is set |
-| cal_fail | output | high when calibration is not done 40 periods after its start (the reference never fired in two successive periods, or stopped firing in the search) |
+| cal_fail | output | high when calibration is still running after its 40th period (the reference never fired in two successive periods, or stopped firing in the search) |
 | winner[2:0] | output | index of the winning column; it holds its last value and is read only while valid is high |
 | valid | output | high when exactly one column fired and the reference did not |
 | none | output | high when the reference fired and no column did (no active cell) |
 | fault | output | high after a race in which nothing fired (a dead bias or ramp), and while any column's trim code is 0000 or 1111 after calibration (a column stuck on or off) |
 
 winner, valid, none and the race part of fault change only at the end of a period in normal
-operation. A tie between two columns is flagged by valid low with none and fault low, and winner
-then keeps the value of the last valid decision.
+operation. After a normal-mode race, valid, none and fault all low mean that at least one column
+latched but no single column won. Either two or more columns latched (a tie), or the reference
+latched together with one or more columns within the inhibit delay. winner then keeps the value of
+the last valid decision. All three are also low in the first period after cal_done, before the
+first read-out.
 
 ## 3 Operating conditions
 
@@ -132,6 +138,34 @@ two-count margin.
 
 Counts 9 and 10 are ranked both ways at ss (rank bench, extracted column), and the ramp block
 alone falls at 19.75 mV/us at tt with nine sink gates on its node (ramp bench, schematic).
+
+The none decision is the slowest. With every row off (the race bench's idle race, with ones in the
+columns and zeros in the reference) the reference, at one and a half units, must trip before the
+edge that reads the latches, the fourth rising clock edge after the race start. The table gives
+its trip after the race start (idle_ref_trip_us) and its margin to that edge (none_margin_us) at
+the five corners in the run of 62cbb93, and at the hot crossings in the race bench's run at the
+crossings (benches of 63b8b40), all with the extracted column.
+
+| Condition | Reference's trip (us) | Margin to the read edge (us) | Limit (us) | Logic reads |
+|---|---|---|---|---|
+| tt 1.20 V 27 C | 7.20 | 0.80 | at least 1.0 | none |
+| ss 1.08 V 0 C | 7.19 | 0.81 | at least 1.0 | none |
+| ff 1.32 V 70 C | 6.61 | 1.39 | at least 1.0 | none |
+| sf 1.08 V 0 C | 6.94 | 1.06 | at least 1.0 | none |
+| fs 1.32 V 70 C | 7.68 | 0.32 | at least 1.0 | none |
+| tt 1.08 V 70 C, crossing | 7.76 | 0.24 | | none |
+| tt 1.32 V 70 C, crossing | 7.83 | 0.17 | | none |
+| ss 1.32 V 70 C, crossing | no trip within the race | below zero | at least 0.9 | fault |
+
+The margins in the table are taken as 8.0 us, the read edge's time after the race start, less the
+trip. The race bench prints none_margin_us against the clock edge itself from the next sign-off run
+on. At the other crossings the reference trips 6.66 to 7.00 us into the race, and the race bench
+stops at ss 1.08 V 0 C with bcs passives before the idle race ends (section 9). The limits are the
+project rows none_margin (five corners) and none_margin_hot (ss 1.32 V 70 C, the crossing where the
+reference trips latest). Neither is met, and at ss 1.32 V 70 C the logic reads fault on an empty
+input (design review, row E1). On a die the trip also moves with the mismatch of the reference and
+of the ramp. Its sigma over the trim bench's 16 seeds (empty_ref_trip_sigma) comes from the next
+sign-off run, and where 4.5 times it exceeds 0.9 us it sets the limit at the hot crossing.
 
 The trim bench runs the whole IP on 16 fixed mismatch seeds at tt. The threshold error is the
 difference between a column's and the reference's detector trip at the calibration count, in
@@ -181,9 +215,15 @@ is within 1% of its final value. In the race bench at tt the reference fired in 
 calibration races, and vbp at their starts was 200 and 54 mV from its level at the end of
 calibration (race bench, tt, extracted column, the sign-off run). The logic then runs one race for each trim
 bit from the MSB. Every column starts from its code with the bit under test set, and a column that
-beat the reference clears the bit. A race in which the reference did not fire is repeated. One
-saturating watchdog counts every calibration period from the start and raises cal_fail at the
-40th, the specification's limit.
+beat the reference clears the bit. A race in which the reference did not fire is repeated.
+
+One saturating watchdog counts every calibration period, ready test and search alike, against the
+specification's limit of 40. Each period's race is decided first, so a search that ends in the
+40th period completes with cal_done, and cal_fail is raised only if calibration is still running
+after the 40th period. The count starts at the period start at which cal rises. A rising edge of
+cal_start in phases 0 to 2 starts calibration at the next period start, and one in phases 3 or 4
+at the one after, 2 to 7 clock cycles (4 to 14 us) after the edge. cal_fail therefore follows the
+rising edge of cal_start by 404 to 414 us.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -192,6 +232,7 @@ saturating watchdog counts every calibration period from the start and raises ca
 | Winner output (valid with the winner at the logic's pins) after the race start | 7.99 us at every corner | race bench, extracted column, five corners (limit 10 us at ss) |
 | Winning latch set after the race start | 2.71 to 2.98 us | race bench, extracted column, five corners |
 | One active cell against seven empty columns, trip after the race start | 5.86 to 6.71 us | race bench, extracted column, five corners |
+| Every row off, the reference's trip after the race start (the none decision) | 6.61 to 7.68 us, none within the race at ss 1.32 V 70 C | race bench, extracted column, run of 62cbb93 and crossings (section 4) |
 
 ![One race at tt](datasheet_race.png)
 
@@ -222,6 +263,12 @@ The logic was checked by the runs below.
 | The same reset test on a Yosys netlist mapped to the kit's cells, with the kit's cell models; its outputs must repeat the RTL's sample by sample | 2,071 samples, 0 unknown, no difference | logic bench, sign-off run |
 | The reset test on a copy with start_pending's reset left out (planted fault logic_reset_missing) | caught by logic_reset: 0 unknown outputs on the RTL, 53 on the gates | tests/logic/run.sh on a patched copy, 2026-12-25; fault run of the sign-off run |
 | Whole IP through ngspice's d_cosim | every race row met | race, trim, column and rank benches |
+
+The logic bench now holds 139 checks, and the next sign-off run gives its result. The added cases
+latch a column together with the reference, the reference with two columns and a column alone,
+hold cal_start high through a cal_fail, and end the search in calibration period 40 (cal_done) or
+leave one bit open after it (cal_fail). Four changes to the logic that passed the 127 checks each
+fail the new bench (design review, rows E6 and E9).
 
 The kit's OpenROAD flow (flow/flow.py) places and routes treslide_ctrl and times it at the slow
 (1.08 V 125 C) and fast (1.32 V -40 C) library corners with a 5% derate.
@@ -293,21 +340,38 @@ against stand-in sinks, while in the trim bench all eight columns and the refere
 and share the ramp and vbp. The remaining difference of about a sixth against the seeds' average
 has not been traced to a term by a run. The model turns the noise's timing jitter into counts
 through this spacing, so if the trim bench's spacing is the IP's, the noise term of the error rate
-against margin is a sixth too small; the mismatch terms are in units and do not depend on it.
+against margin is a sixth too small. The mismatch terms are in units and do not depend on it. A
+model deck at count 6 gives the drawn column's own spacing near count 5 (column_spacing_us) beside
+the model's (count_spacing_us) from the next sign-off run on.
 
 The error rate is the probability that the runner-up trips first, or within the inhibit delay of
-the top column, for two columns of five active units on rows drawn at random. Each column keeps the
-unit mismatch of the rows in which its race differs from the calibration rows, a trim residual of
-0 to 1 LSB, and the noise of its last calibration race and of the race itself.
+the top column. Each column keeps the unit mismatch of the rows in which its race differs from the
+calibration rows, a trim residual of 0 to 1 LSB, and the noise of its last calibration race and of
+the race itself. The rates in the table above are the sign-off run's, for two columns of five
+active units on rows drawn at random, where the sink gain cancels. The model now takes the count as
+a parameter and adds the sink gain term, |N - 5| root 2 sigma(sink), and the worst pattern's
+off-row leakage, (10 - N)(leak_one - leak_two) in the runner-up's favour. It prints the rate at a
+margin of 0.5 count at counts 1, 5 and 10 (error_rate_count1_m0p50, error_rate_count5_m0p50 and
+error_rate_count10_m0p50), which the next sign-off run gives. By the design review's sums on the
+sign-off run's tt log, the rate at 0.5 count is 3.8e-5 at count 1 or 9 and 2.3e-4 at count 10
+(design review, row E7).
 
-The none and one-against-none rates are estimates of the model, for the decisions of an empty
-array and of a single active cell against an empty array. A column at count N reads
-(N + 1) + (r - 1)(N - 5) units after calibration, where r is its sink's current against the
-reference's, so the sink mismatch enters as a gain error of |N - 5| sigma(ln r) units. The other
-terms are the unit mismatch of the five calibration rows, the trim residual of 0 to 1 LSB, the
-noise of the last calibration race and of the decision race, and the leakage of the off switches
-in the worst pattern (every row off, the losing side's cells holding ones and the winning side's
-zeros).
+The none and one-against-none rates are estimates of the model, for the decisions of an empty array
+and of a single active cell against an empty array. The none rate is the chance that any of the
+eight empty columns beats the reference, with the reference's own terms shared by all eight. In
+normal mode the reference holds zeros, so the leakage of one against none is taken from that weight
+pattern. A column at count N reads (N + 1) + (r - 1)(N - 5) units after calibration, where r is its
+sink's current against the reference's, so the sink mismatch enters as a gain error of |N - 5|
+sigma(ln r) units. The other terms are the unit mismatch of the five calibration rows, the trim
+residual of 0 to 1 LSB, the noise of the last calibration race and of the decision race, and the
+leakage of the off switches in the worst pattern (every row off, the losing side's cells holding
+ones and the winning side's zeros).
+
+The table holds the sign-off run's figures, from a model that took one empty column and a reference
+holding ones. By the design review's arithmetic that understates the none rate (about 1.5e-4
+against 1.9e-5 at tt, for a correlation of 0.5 through the reference) and overstates the
+one-against-none rate at ff, where the worst margin is 0.34 unit (1.2e-4) rather than 0.13 unit
+(design review, row E8). The next sign-off run gives the corrected rates.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -322,10 +386,10 @@ zeros).
 | one against none: error rate (estimate) | 1.3e-4 | 3.2e-4 | 3.9e-2 | 3.5e-4 | 2.9e-5 |
 
 The two decisions stand on the half unit of the reference, and their rates are highest at ff,
-where the off-switch leakage is largest (design review, row D4, which the next step of the
-release takes up). The race bench reads both decisions
-at the five corners without mismatch (section 4); the trim bench reads the empty array on 16
-mismatch seeds at tt.
+where the off-switch leakage is largest (design review, row D4). The race bench reads both
+decisions at the five corners without mismatch (section 4), and the trim bench reads the empty
+array on 16 mismatch seeds at tt. `make lowend` runs both decisions on four fixed mismatch seeds
+at tt, fs 1.32 V 70 C and ff 1.32 V 70 C, outside the sign-off.
 
 ![Error rate against margin](datasheet_error_rate.png)
 
@@ -344,30 +408,47 @@ kit's DRC deck and LVS, and its extracted netlist is the column of every whole-c
 
 ## 9 Not verified
 
+The limits below are not met in the design as it stands.
+
+- The none decision comes late. The reference trips 0.32 us ahead of the read edge at fs against
+  the 1.0 us of none_margin, and not within the race at ss 1.32 V 70 C against the 0.9 us of
+  none_margin_hot, where the logic reads fault on an empty input (section 4, design review, rows
+  E1 and G2).
+- By the design review's arithmetic, the sink's gain error, the calibration rows' unit mismatch,
+  the trim residual and the off switches' leakage leave the none and one-against-none decisions
+  short of 4.5 sigma (design review, rows D3, D4, F4 and G1). Their rates in section 7 are the
+  model's estimates of the sign-off run, which row E8 of the design review corrects.
+
+The checks below are left out of the sign-off.
+
 - Only the column is drawn. The bias, ramp, inhibit, reference column and the array's wiring are
   schematics with estimated loads, and no layout of the whole IP exists.
+- On the drawn column the sign-off runs the kit's DRC deck, LVS and a capacitance-only extraction.
+  The antenna and density rules are not run, the extracted netlist holds no wire resistance, and
+  the column's row (column_rank_6_7) is judged at the five corners on identical devices, without
+  mismatch.
+- The specification's own script for LU.b and the wide-metal spacings is not written. The kit's
+  DRC deck, which the drawn column passes, holds both rules, and a script of the project's own
+  would judge again what that deck judges (design review, row P4). The planted layout fault
+  breaks LU.b by leaving no substrate tie at all, so the rule's 20 um bound is not tested on this
+  layout (design review, row D12).
 - Noise is an estimate from .noise, not a transient or periodic noise run.
-- The trim row is judged on 16 mismatch seeds at tt only. The crossings of supply, temperature and
-  passives were run once, outside the sign-off, on the short benches.
+- The trim row is judged on 16 mismatch seeds at tt only. The race bench's decisions run on
+  identical devices. `make lowend` runs the idle and one-cell decisions on four mismatch seeds at
+  tt, fs 1.32 V 70 C and ff 1.32 V 70 C outside the sign-off.
+- The crossings of supply, temperature and passives were run once, outside the sign-off, on the
+  short benches and the race bench (doc/crossings.md). Of the crossings only ss 1.32 V 70 C is in
+  the sign-off, through none_margin_hot.
+- The race bench runs with a largest step of 120 ns. At 100 and 80 ns it stopped with "Timestep
+  too small" at ss in the idle race, where the eight identical columns trip together, and with
+  120 ns it still stops at ss 1.08 V 0 C with bcs passives and at tt 1.32 V 0 C
+  (doc/failures/idle_race_timestep.md, design review, row E3).
 - The logic's current is a power report of the routed netlist, not a transistor simulation. The
   transistor benches run the RTL through d_cosim, and the routed netlist was simulated in Icarus
   only to give the power report its activity.
 - Counts 9 and 10 are ranked at ss only (stretch row).
-- The specification's own script for LU.b and the wide-metal spacings is not written. The kit's
-  DRC deck, which the drawn column passes, holds both rules, and a script of the project's own
-  would judge again what that deck judges (design review, row P4). The planted layout fault
-  breaks LU.b and is caught by that DRC.
-- The race bench ran once at the crossings of supply, temperature and passives (doc/crossings.md).
-  At ss 1.32 V 70 C the reference did not trip within the idle race and the logic read fault
-  instead of none (doc/failures/reference_late_hot.md), and two crossings stopped with "Timestep
-  too small" (below). The five sign-off corners are met.
-- The none and one-against-none error rates are estimates of the model. No bench runs those
-  decisions on mismatch seeds but the trim bench's empty race (16 seeds at tt). At ff 1.32 V 70 C
-  the model gives 4.0e-3 and 3.9e-2 for them (section 7), from the off switches' leakage, rates
-  that a product could not accept, and the next step of the release takes that leakage up
-  (design review, row D4).
-- The race bench runs with a largest step of 120 ns. At 100 and 80 ns it stopped with "Timestep
-  too small" at ss in the idle race, where the eight identical columns trip together, and with
-  120 ns it still stops at two of the nine crossings (doc/failures/idle_race_timestep.md).
-- The highest summing line at the fall of rst in the race bench reads up to 39.4 mV (fs) against
-  -3.05 to -0.61 mV in the first release, and the cause has not been isolated in a run.
+- The latch's reset line runs beside the summing line and couples 3.68 fF into it as the race
+  starts, the largest signal coupling on the extracted line. The race bench reads the summing lines'
+  reset residual 50 ns before the race starts and the kick in the 200 ns after rst falls from the
+  next sign-off run on. The sign-off run read the lines at rst's 50% crossing, inside the edge, and
+  its 39.4 mV at fs is no residual (design review, rows D11 and E4).

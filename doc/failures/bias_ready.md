@@ -57,4 +57,11 @@ that is still rising; each race compares a column with the reference on the same
 whole sign-off run of the same day (`.ci/run` of commit 9579f39, 16 trim seeds at tt, schematic)
 every column ends within 0.161 count after trim, the worst in seed 13. The last samples hold a
 further 6.6 mV step at the change to normal mode, so `bias_ready_us` (72 us) marks that step
-rather than the settling of the diode. The figure has no row; it is printed for the corner work.
+rather than the settling of the diode.
+
+The figure never had a row, and the race bench no longer prints it. On the extracted column it
+landed on the last of its samples at every corner, because vbp at the race starts moves with the
+trim codes in calibration, so it was no settling time (design review results, rows R4 and E10).
+The bias's settling time is that of the bias bench, 32.9 to 38.9 us after boost at the nine
+crossings (doc/crossings.md). The calibration's ready test shows that the reference fires, not that
+the bias has settled.

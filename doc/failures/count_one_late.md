@@ -25,9 +25,11 @@ grow with it.
 
 ## 3 Fix
 
-The precharge is now two clock cycles and the race eight, in the same 10 us period. The ramp
-still needs under 1 us to return to the replica level after a full race, and the summing lines
-and latches reset within nanoseconds, so 2 us of precharge is enough. The runs that gave these
+The precharge became 2 us and the race 8 us, in the same 10 us period. With the 1 MHz clock of
+that time these were two cycles and eight, and at the logic's present 500 kHz they are one 2 us
+cycle of precharge and four of race. The ramp still needs under 1 us to return to the replica
+level after a full race, and the summing lines and latches reset within nanoseconds, so 2 us of
+precharge is enough. The runs that gave these
 two reset times are not recorded. With the 8 us race the column bench's last race gave, in the
 sign-off run of commit c30fbd4 (`.ci/run` on a clean clone, schematic, reltol 1e-4, 2026-12-24):
 
@@ -39,7 +41,9 @@ sign-off run of commit c30fbd4 (`.ci/run` on a clean clone, schematic, reltol 1e
 | sf, 1.08 V, 0 C | 5.97 us | valid, winner 0 |
 | fs, 1.32 V, 70 C | 6.54 us | valid, winner 0 |
 
-The column bench now ends with this race at every corner, held by the project row
-`one_against_none`, and `make crossings` runs it at the crossings (doc/crossings.md). A lower
-detector trip or a lighter summing line would shorten the second term only, and a sink further in
-weak inversion would push the 1-unit level below the discharge source's headroom at 70 C.
+The column bench held this race until commit 63b8b40. The race bench's one-cell race now holds
+the case in the whole IP, one active cell in column 3 against seven calibrated empty columns and the
+empty reference, with the project row `one_against_none` at the five corners, and `make crossings`
+runs it at the crossings (doc/crossings.md, section 3). A lower detector trip or a lighter summing
+line would shorten the second term only, and a sink further in weak inversion would push the
+1-unit level below the discharge source's headroom at 70 C.

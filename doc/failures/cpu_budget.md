@@ -7,8 +7,8 @@ and 200 CPU-minutes for the whole sign-off. The first cut took 25 CPU-minutes a 
 31 a trim seed, and the whole sign-off took 608 CPU-minutes (1 h 22 min of wall time on eight
 cores). The whole sign-off and the trim seeds are the `.ci/run` of commit 9579f39 on a clean clone
 (2026-12-24, schematic, trim at tt on 16 seeds). Which race run of that day gave the 25
-CPU-minutes is not recorded. The corners work gates a trim seed at 1,000 CPU-s at tt and the whole
-`.ci/run` at 60 minutes of wall time.
+CPU-minutes is not recorded. Two gates were then set for the sign-off: a trim seed at 1,000 CPU-s
+at tt, and the whole `.ci/run` at 60 minutes of wall time (design review results, row P1).
 
 ## 2 Cause
 
@@ -162,28 +162,53 @@ for 105,702 to 112,826 iterations, its five race runs 1,033 to 1,092 CPU-s, and 
 time. The CPU times in the shared run are 22 to 39% above those of the race and trim runs made
 alone (850 and 1,023 CPU-s at tt).
 
-Both gates of the corners work stay missed after the eight attempts above: a trim seed at 1,000
+Both gates stayed missed after the eight attempts above: a trim seed at 1,000
 CPU-s or less at tt, and the whole `.ci/run` within 60 minutes. Every tolerance lever beyond
 reltol 5e-4 with Gear loosens the step control at the logic's clock edges, where d_cosim can not
 step back, and the runs then stopped in some corner or seed. Not tried: starting the trim bench's
 calibration 5 us earlier, and presetting the trim bench's weights by initial conditions, which
 would drop the all-ones write that the specification gives the bench.
 
-## 6 The second release's first step
+## 6 Logic at 500 kHz and the added race periods
 
 The logic's clock went to 500 kHz (half the clock edges), the models configuration stopped running
 the column bench, and the column and rank benches end after their second ranking race, while the
-race bench gained two periods (the idle race and the one-cell race) and ten microseconds. The
-clean-clone run of 63b8b40 (`.ci/run`, 2026-12-25 17:59 UTC, both configurations side by side on
-the eight cores, extracted column) took 56.8 minutes of wall time and 6.6 CPU-hours of ngspice in
-its benches. Its 16 trim seeds took 988 to 1,162 CPU-s each, its five race runs 982 to 1,040 CPU-s
-and its five column runs 251 to 260 CPU-s (README.md, section 2). Three clean-clone runs of the
-same benches earlier that day, before they were committed as they stand, took 59.4, 64.0 and 62.0
-minutes with the same figures (the first of them 1,083 to 1,196 CPU-s a trim seed). The gate of
-60 minutes for the whole run was met by two of the four runs and missed by two; a fifth, the
-clean-clone run of 5380086 (the documents only changed) at 19:59 UTC, took 64.3 minutes with the
-same figures, its trim seeds 1,124 to 1,288 CPU-s and race runs 1,058 to 1,122 CPU-s. The machine's speed varied by a
-fifth between runs of the same design on the same day (a clean-clone run of 8f8320a took 79.5
-minutes against 64.0 to 71.2), so the gate is not held. The gate of 1,000 CPU-s a trim seed is still
-missed (14 of the 16 seeds over it in the run of 63b8b40): seeds 1 and 2 took 1,188 and 1,156 CPU-s at tt against 1,223 and 1,212 before the change,
-six runs side by side with one more run on the machine for most of that time.
+race bench gained two periods (the idle race and the one-cell race) and ten microseconds. The change
+was timed on 2026-12-25 at tt, before (commit 8f8320a) and after (the race bench and stimulus as
+committed in 63b8b40), in six runs side by side on the eight cores, with one more race run on the
+machine for most of that time.
+
+| Run | CPU-s before | CPU-s after | Timepoints before | Timepoints after |
+|---|---|---|---|---|
+| race bench (two periods added, 10 us longer) | 997 | 1,009 | 30,178 | 31,191 |
+| trim seed 1 | 1,223 | 1,188 | 36,247 | 33,900 |
+| trim seed 2 | 1,212 | 1,156 | 36,421 | 34,352 |
+
+The race bench's idle race is its first normal period, which the first release already simulated,
+and the one-cell case costs one wordline pulse and one period. Half the clock edges paid for them.
+Dropping the models configuration's five column runs saves about 1,500 CPU-s of a sign-off (285 to
+318 CPU-s a run in the first release's sign-off run of 245608f).
+
+## 7 Clean-clone runs and the gates
+
+Every run below is `.ci/run` on a clean clone of 2026-12-25, with both configurations side by side
+on the eight cores of this machine and the extracted column in every whole-circuit bench. The CPU
+times are ngspice's in the benches, with the faults' reruns left out.
+
+| Run | Wall time (min) | Trim seed (CPU-s) | Race run (CPU-s) | ngspice (CPU-hours) |
+|---|---|---|---|---|
+| first release, three runs | 64.0 to 71.2 | | | 8.5 |
+| 8f8320a, a later run | 79.5 | | | 9.85 |
+| benches and circuits of 63b8b40 before their commit, three runs from 13:00 to 16:46 UTC | 59.4, 64.0 and 62.0 | 1,069 to 1,274 in the first two (1,083 to 1,196 in the first) | 959 to 1,038 in the first two | 6.9 and 7.0 in the first two |
+| 63b8b40, the second release's run, from 17:59 UTC with an empty HOME | 56.8 | 988 to 1,162 | 982 to 1,040 | 6.6 |
+| 5380086 (documents only), from 19:59 UTC | 64.3 | 1,124 to 1,288 | 1,058 to 1,122 | 7.3 |
+
+Every run of the benches of 63b8b40 passed both configurations and gave every figure of the benches
+exactly as the others, and only the CPU times moved. The machine's speed varied by about a fifth
+between runs of the same design on the same day (79.5 minutes for 8f8320a against 64.0 to 71.2).
+The design review's clean-clone run of 62cbb93 (documents only) is not timed here.
+
+The gate of 60 minutes for the whole run was met by two of the five runs of the second release's
+benches (56.8 and 59.4 minutes) and missed by three (62.0, 64.0 and 64.3 minutes), so it is not
+held. The gate of 1,000 CPU-s a trim seed is missed by 14 of the 16 seeds in the run of 63b8b40. The
+specification's aim of 30 minutes for CI is missed by every run.

@@ -22,14 +22,20 @@ most of the race at 1.5 units.
 
 ## 3 Fix
 
-The logic now reports none whenever no column fired, whether the reference tripped or the race
-ended with no latch set; valid still needs exactly one column and no reference. A column with one
-active cell (2 units at mid-code) is expected to trip before the reference's 1.5 units, but that
-had not been simulated when this note was written (count_one_late.md gives the later runs). The
-reference itself still trips late in the race; a lower detector trip or a lighter summing line,
-which would bring the low counts into the race, is left to the corner work, and the trim bench
-prints `empty_ref_tripped` and `empty_columns_tripped` so that it stays visible.
+The read-out of the time was changed to report none whenever no column fired, whether the
+reference tripped or the race ended with no latch set, and that was the read-out of the sign-off
+run of 9579f39 below. It has been replaced since. The logic now raises none only when the
+reference fired and no column did, and a race in which nothing fired raises fault, because it also
+means a dead bias or ramp (design review results, row D7). valid still needs exactly one column and
+no reference. The reference must therefore trip within the race for an empty input to read none.
+It still trips late, and when hot after the race (reference_late_hot.md), which the project rows
+none_margin and none_margin_hot hold (design review results, row E1). A column with one active cell
+(2 units at mid-code) trips before the reference's 1.5 units (count_one_late.md gives the runs).
+The trim bench prints `empty_ref_tripped`, `empty_columns_tripped` and the reference's trip
+(`empty_ref_trip_us`), so that its time stays visible over the mismatch seeds.
 
 In the whole sign-off run of 2026-12-24 (`.ci/run` of commit 9579f39 on a clean clone, seeds 1 to
 16 at tt, schematic) no empty column tripped in any seed, the reference tripped before the end of
-the race in 8 of the 16, and the logic reported none in all 16 (row `empty_pattern` met).
+the race in 8 of the 16, and the logic reported none in all 16 (row `empty_pattern` met) under the
+read-out of that commit. In the second release's run (`.ci/run` of 63b8b40, extracted column, 8 us
+race) the reference tripped in every seed and the logic reported none in every seed.

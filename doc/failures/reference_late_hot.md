@@ -43,8 +43,19 @@ active cell is the same with a little more current, and it is 0.8 to 0.9 us earl
 
 ## 3 Fix
 
-Not made in this step. The next step of the release (the column's margins) resizes the sink, the
-ramp's discharge and the reference, and holds idle_none at every corner; the crossings must then
-show the reference tripping within the race with margin at the hot conditions as well. The levers
-are the ramp's total fall within the race (its slope or the race's length) and the reference's
-current; none was tried here.
+Not made in the circuit yet. The race bench prints the reference's trip in the idle race
+(`idle_ref_trip_us`) and its margin to the edge that reads the latches, the fourth rising clock
+edge after the race start (`none_margin_us`). The project rows none_margin (at least 1.0 us at the
+five corners) and none_margin_hot (at least 0.9 us at ss 1.32 V 70 C) hold that margin, and both
+are unmet in the design as it stands (0.32 us at fs, no trip at ss 1.32 V 70 C).
+
+The margin must also cover the trip's spread on a die, from the reference's own mismatch and the
+ramp's, which the design review estimates at a sigma of 0.17 to 0.21 us. Where 4.5 times the sigma
+of the reference's trip over the trim bench's 16 seeds exceeds 0.9 us, that sets the limit at the
+crossing (goal none_margin_hot_over_4p5_sigma_us). The review's DC sweeps of the sink put the
+ramp's fall from 12 to 1.5 units at 100 mV at tt and 115 mV at ss 70 C, because the sink is
+moderately inverted at 120 nA, and the line then needs about 2 us to charge to the detector's trip.
+The sink is to grow in area at a W/L that keeps the ramp above the discharge's saturation at the
+reference's trip at ff and fs 70 C, and the rest of the time is to come from the line charge (the
+detector's trip swing and the line's capacitance). A wider sink alone would bring the 1.5-unit
+level below the discharge's headroom when hot (design review results, rows E1, G2 and G3).
