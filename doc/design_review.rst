@@ -24,8 +24,12 @@ Rows R1 to P5 name "the sign-off run", the first release's ``.ci/run`` of commit
 (2026-12-25); where the design has changed since, the row says so. Rows D and F name "the second
 release's run", the ``.ci/run`` of commit 63b8b40 described in README.md, section 2. Rows E and G
 name "the run of 62cbb93", the review's clean-clone ``.ci/run`` of that commit, which changed only
-documents after 63b8b40. "The next sign-off run" is the first ``.ci/run`` that holds the changes a
-row names; where a row points to it, its figure is not given yet.
+documents after 63b8b40. "The run of 2127ce2" is the clean-clone ``.ci/run`` of that commit
+(2026-12-26, 54.7 minutes), the first that holds the none decision's margin rows, the model's new
+rates and the logic's new cases. It left signoff/treslide.toml OPEN, with ``none_margin``,
+``none_margin_hot`` and the goal ``none_margin_hot_over_4p5_sigma_us`` on signoff/pending, and
+passed signoff/treslide_column.toml. Its race, trim, rank, column and model benches simulate the
+drawn column extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +47,9 @@ row names; where a row points to it, its figure is not given yet.
      - An nFET from each summing line to vssa on pre, in every column and the reference.
      - race bench prints each summing line's reset residual 50 ns before the race starts
        (``sum_residual_max_mv``) and, apart from it, the peak in the 200 ns after rst falls
-       (``sum_kick_max_mv``), both from the next sign-off run (row E4). The rank bench (9 against
-       10) runs at ss only, so it is not run at tt yet.
+       (``sum_kick_max_mv``), 0.20 to 0.27 mV and 48.9 to 58.8 mV at the five corners in the run of
+       2127ce2 (extracted column, row E4). The rank bench (9 against 10) runs at ss only, so it is
+       not run at tt yet.
    * - R2
      - The crossing-time model leaves out the charging of the summing line after the crossing,
        so it reads 35 to 40% early against a 5% row.
@@ -272,8 +277,9 @@ row names; where a row points to it, its figure is not given yet.
        its area at a W/L that keeps the ramp above the discharge's saturation (row G3), and the
        unit source to twice its area (row G1), for a sigma(ln r) of about 1.5%.
      - model bench: sink mismatch sigma (1.38 to 1.69% at the five corners in the second release's
-       run), and ``error_rate_count1_m0p50``, ``error_rate_count10_m0p50`` and the none and one-
-       against-none rates from the next sign-off run. Trim bench, empty race on 16 seeds
+       run and in the run of 2127ce2). In the run of 2127ce2 the model's error rate at a margin of
+       0.5 count is 5.7e-6 to 6.1e-3 at count 1 and 6.3e-5 to 6.1e-4 at count 10, and its none and
+       one-against-none rates are those of row E8. Trim bench, empty race on 16 seeds
        (``empty_pattern``). ``make lowend`` on the new sizes (row E5).
    * - D4
      - At ff 1.32 V 70 C (kit models, the IP's bias) one off 0.15/0.13 pFET switch leaks 0.333 nA,
@@ -288,8 +294,9 @@ row names; where a row points to it, its figure is not given yet.
        leakage of the worst pattern with the reference holding zeros (row E8).
      - race bench, idle race at the five corners: ``idle_none`` (met in the second release's run)
        and ``none_margin`` (row E1). model bench: ``leak_one_switch_na`` (0.35 nA at ff in the
-       second release's run) and the none and one-against-none rates at ff, 4.0e-3 and 3.9e-2 in
-       that run before row E8 changed the model. ``make lowend`` at ff 1.32 V 70 C.
+       second release's run and 0.345 nA in the run of 2127ce2) and the none and one-against-none
+       rates at ff, 4.0e-3 and 3.9e-2 in the second release's run before row E8 changed the model,
+       and 2.6e-2 and 1.2e-4 in the run of 2127ce2. ``make lowend`` at ff 1.32 V 70 C.
    * - D5
      - The Icarus reset test on the RTL reported no unknown output with the reset of
        ``start_pending`` removed, because RTL if statements take an unknown condition as false.
@@ -313,8 +320,8 @@ row names; where a row points to it, its figure is not given yet.
      - Verilator logic bench: the reference fires in the ready test and in search race 30 only,
        and cal_fail rises 40 periods after the start with cal_done low; the case with the
        reference never firing ends at 40 periods as well. Row ``logic_bench``: 127 checks, 0 failed,
-       in the second release's run, and 139 checks with the cases of rows E6 and E9 from the next
-       sign-off run.
+       in the second release's run, and 139 checks with the cases of rows E6 and E9, 0 failed, in
+       the run of 2127ce2.
    * - D7
      - A race in which nothing tripped read as none, the same as an empty input, and a column
        that always or never fired calibrated quietly to 0000 or 1111.
@@ -325,12 +332,12 @@ row names; where a row points to it, its figure is not given yet.
      - Verilator logic bench cases: the reference alone (none), nothing fired (fault), a column
        stuck on and one stuck off (fault with cal_done), a tie (valid and none low). The race
        bench requires fault low in its decisions and ``idle_none`` (every row off) reads none at
-       the five corners in the second release's run. The reference trips first at every corner; the
+       the five corners in the run of 2127ce2. The reference trips first at every corner, the
        first empty column trips 0.21 us (ff) to 0.68 us (ss) after it, and at fs none trips within
-       the race.
-       Outside the sign-off, at the crossing ss 1.32 V 70 C, the reference did not trip within the
-       idle race and the logic raised fault, as designed for a race in which nothing fired, instead
-       of none (doc/crossings.md, doc/failures/reference_late_hot.md). Row E1 holds that case.
+       the race. At the crossing ss 1.32 V 70 C, which the sign-off now runs for the row
+       ``none_margin_hot``, the reference did not trip within the idle race and the logic raised
+       fault, as designed for a race in which nothing fired, instead of none (doc/crossings.md,
+       doc/failures/reference_late_hot.md). Row E1 holds that case.
    * - D8
      - The model's tests used pytest.approx with its default absolute tolerance of 1e-12, which
        swallows charges of 1e-16 C, so a doubled noise charge, noise counted once, or one column's
@@ -376,8 +383,8 @@ row names; where a row points to it, its figure is not given yet.
        core drawing (treslide architecture, section 8.4) moves rstb off the track beside the
        summing line.
      - race bench, ``sum_kick_max_mv`` (the peak in the 200 ns after rst falls) and
-       ``sum_residual_max_mv`` at the five corners from the next sign-off run. The coupling on sum
-       in the extraction of the tile.
+       ``sum_residual_max_mv`` at the five corners, 48.9 to 58.8 mV and 0.20 to 0.27 mV in the run
+       of 2127ce2 (extracted column). The coupling on sum in the extraction of the tile.
    * - D12
      - The planted layout fault types the whole tap row as n-well taps, so any distance rule
        catches it and the 20 um bound of LU.b is never tested. The specification's own rule script
@@ -457,8 +464,10 @@ row names; where a row points to it, its figure is not given yet.
        section 8.2) holds all four terms (gain, residual, calibration-row units, leakage) for both
        decisions at ss and sf, and the model's none and one-against-none rates carry them (row E8).
        The sizes follow row G1.
-     - model bench, none and one-against-none rates with their margins in sigma at the five corners
-       from the next sign-off run. ``make lowend`` on the new sizes (row E5).
+     - model bench, none and one-against-none rates with their margins in sigma at the five
+       corners. In the run of 2127ce2 (model, present sizes) the none decision sits at 2.24 (ff) to
+       4.22 sigma (fs) and one against none at 3.03 (sf) to 3.65 sigma (fs), with the rates of row
+       E8. ``make lowend`` on the new sizes (row E5).
    * - F5
      - Added periods of a full write each would cost more than the clock change saves.
      - medium
@@ -488,9 +497,12 @@ row names; where a row points to it, its figure is not given yet.
        the trip earlier, with the sink grown in area at a W/L that keeps the ramp above the
        discharge's saturation (row G3) and the rest of the time taken from the line charge (trip
        swing, line capacitance).
-     - ``none_margin`` and ``none_margin_hot``, and the goal ``none_margin_hot_over_4p5_sigma_us``
-       (row G2), in the next sign-off run, which leaves them unmet. ``make lowend`` for the margin
-       on mismatch seeds (row E5), and the race bench at every crossing (row E3).
+     - race bench, extracted column, in the run of 2127ce2: ``none_margin`` 0.32 us at fs, 0.80 at
+       tt, 0.81 at ss, 1.38 at ff and 1.06 at sf, unmet. ``none_margin_hot`` was not measured,
+       because at ss 1.32 V 70 C the reference did not trip within the idle race and the logic read
+       fault, so the goal ``none_margin_hot_over_4p5_sigma_us`` (row G2) has no figure.
+       ``make lowend`` for the margin on mismatch seeds (row E5), and the race bench at every
+       crossing (row E3).
    * - E2
      - ``winner_delay_us`` reads 7.989 to 7.991 us at every corner, the read edge plus clock-to-
        output, and would read the same with the winning latch set at 2.8 us or at 7.99 us. The
@@ -499,7 +511,8 @@ row names; where a row points to it, its figure is not given yet.
      - ``winner_delay_slow`` stays as the specification words it. The race bench prints the winning
        latch's rise (``latch_delay_us``) beside it, and the none decision's time and margin
        (``idle_ref_trip_us``, ``none_margin_us``) have rows of their own (row E1).
-     - race bench at the five corners in the next sign-off run. tests/test_measure.py holds the
+     - race bench at the five corners. In the run of 2127ce2 (extracted column) the winning latch
+       set 2.71 to 2.98 us into the race (``latch_delay_us``). tests/test_measure.py holds the
        winner delay to the logic's pins and the none margin to the read edge with known answers.
    * - E3
      - With its largest step at 120 ns the race bench still stops with "Timestep too small" at ss
@@ -524,7 +537,8 @@ row names; where a row points to it, its figure is not given yet.
      - The race bench reads each line's residual 50 ns before the race starts
        (``sumN_residual_mv``, the highest as ``sum_residual_max_mv``) and the kick as the peak in
        the 200 ns after rst falls (``sum_kick_max_mv``). ``sum_at_rst_max_mv`` is gone.
-     - race bench at the five corners, both figures from the next sign-off run.
+     - race bench at the five corners. In the run of 2127ce2 (extracted column)
+       ``sum_residual_max_mv`` read 0.20 to 0.27 mV and ``sum_kick_max_mv`` 48.9 to 58.8 mV.
        tests/test_measure.py reads them apart against a known answer.
    * - E5
      - ``idle_none`` and ``one_against_none`` pass on identical devices, and the only mismatch run,
@@ -536,9 +550,10 @@ row names; where a row points to it, its figure is not given yet.
        and prints each decision, the reference's margin to the read edge and the one-cell column's
        lead. The trim bench's 16 seeds give the sigma of the reference's trip in their empty race
        (``empty_ref_trip_sigma``).
-     - ``make lowend``, first on two seeds at fs (the fewest that ``signoff sim`` runs), whose
-       ``wrong_decisions`` and ``none_margin_least_us_fs_1p32V_70C`` are not yet recorded here, and
-       in full on the column's new sizes. ``empty_ref_trip_sigma`` from the next sign-off run.
+     - ``make lowend`` on two seeds at fs (the fewest that ``signoff sim`` runs) on the benches of
+       2127ce2 (extracted column, doc/lowend.md): both decisions right on both seeds, with
+       ``none_margin_us`` 0.443 and 0.627 us. The full run waits for the column's new sizes.
+       ``empty_ref_trip_sigma`` 0.221 us in the run of 2127ce2 (trim bench, extracted column).
    * - E6
      - No race of the logic bench latched a column and the reference together (win =
        9'b1_0000_0100), the error event of one against none. The mutations ``valid <= single``,
@@ -553,7 +568,8 @@ row names; where a row points to it, its figure is not given yet.
        (doc/failures/logic_bench_marginal_races.md). The datasheet, section 2, says what valid,
        none and fault all low mean.
      - ``logic_bench`` (139 checks) and the planted faults ``logic_tie_valid`` and
-       ``logic_reset_missing`` in the next sign-off run.
+       ``logic_reset_missing``. In the run of 2127ce2 the bench failed 0 of 139 checks and both
+       faults were caught.
    * - E7
      - ``error_rate`` raced two columns at count 5, where the sink gain cancels. Between two
        columns at count N the gain term is \|N - 5\| root 2 sigma(sink), and at a margin of 0.5
@@ -567,7 +583,12 @@ row names; where a row points to it, its figure is not given yet.
      - tests/test_model.py in ``make test``, with a known answer at count 10 from the sink mismatch
        alone and known answers at counts 1 and 5. model bench ``error_rate_count1_m0p50``,
        ``error_rate_count5_m0p50`` and ``error_rate_count10_m0p50`` at the five corners, and
-       ``column_spacing_us`` beside ``count_spacing_us``, from the next sign-off run.
+       ``column_spacing_us`` beside ``count_spacing_us``. In the run of 2127ce2 (model) the rate at
+       a margin of 0.5 count is 5.7e-6 to 6.1e-3 at count 1, 1.6e-9 to 3.7e-6 at count 5 and 6.3e-5
+       to 6.1e-4 at count 10 over the five corners. The drawn column alone (extracted) spaces counts
+       5 and 6 by 0.464 to 0.567 us, and the model agrees within 2.6%. The trim bench's average
+       spacing in that run, 0.43 us, therefore comes from the whole IP's shared ramp and vbp with
+       eight columns racing, not from the model's equations. It is not traced to a term.
    * - E8
      - The none rate was the chance that one empty column beats the reference, while any of eight
        can, with the reference's terms shared (1.5e-4 against 1.9e-5 at tt for a reference
@@ -580,7 +601,10 @@ row names; where a row points to it, its figure is not given yet.
        against none takes its leakage from the weight pattern with the reference holding zeros.
      - tests/test_model.py: the leakage sums from the weight pattern, and the eight-column rate
        against 1 - (1 - p)^8 with mismatch in the columns alone. model bench none and one-against-
-       none rates at the five corners from the next sign-off run.
+       none rates at the five corners. In the run of 2127ce2 (model) the none rate is 1.5e-4 at tt,
+       against 1.9e-5 for one column alone, and 2.0e-5 (fs) to 2.6e-2 (ff) over the five corners.
+       One against none is 2.7e-5 (fs) to 3.4e-4 (sf), and 1.2e-4 at ff against 3.9e-2 in the
+       second release's run.
    * - E9
      - With the reference firing in ready races 1 and 2 and search races 37 to 40, the search was
        decided by race 40, yet the watchdog's branch came first and set cal_fail with mid-codes.
@@ -592,7 +616,7 @@ row names; where a row points to it, its figure is not given yet.
        that rise by 404 to 414 us (datasheet, section 5).
      - logic bench: the reference in races 1, 2 and 37 to 40 gives cal_done after 40 periods with
        every code as trimmed, and in races 1, 2 and 38 to 41 cal_fail after 40 periods with mid-
-       codes (``logic_bench`` in the next sign-off run).
+       codes (``logic_bench``, 0 failures of 139 checks in the run of 2127ce2).
    * - E10
      - The README called the one-cell race the slowest decision, and the datasheet had no figure
        for the none decision's time. This table left out D3, D4, D10, D11, D12, F2 and F4, while
@@ -611,7 +635,7 @@ row names; where a row points to it, its figure is not given yet.
        bias figure (row R4). README.md, section 2, opens with its table of rows and gives the range
        of run times in one sentence, and the run history is in doc/failures/cpu_budget.md, section
        7.
-     - README.md and doc/datasheet.md against the next sign-off run, whose figures replace those of
+     - README.md and doc/datasheet.md against the run of 2127ce2, whose figures replace those of
        the second release's run.
    * - G1
      - At ss (unit sigma 2.23%) with the sink at 3.9/20 (sigma(ln r) 1.48%) the calibration rows'
@@ -624,8 +648,9 @@ row names; where a row points to it, its figure is not given yet.
        source's area as well, so the term falls to 0.050 unit (none 5.2 and count one 4.75 sigma at
        ss by the review's arithmetic), and budgets both decisions together at ss and sf. The trim
        residual is not centred.
-     - model bench, none and one-against-none margins in sigma at ss and sf on the new sizes.
-       ``make lowend``.
+     - model bench, none and one-against-none margins in sigma at ss and sf on the new sizes. On
+       the present sizes the run of 2127ce2 gives 3.52 and 3.50 sigma for none and 3.04 and 3.03
+       sigma for one against none at ss and sf (model). ``make lowend``.
    * - G2
      - The 0.6 us target for the reference's margin at the hot crossing was 4.5 x 0.13 us, the
        reference's sink and units alone. The discharge mirror (7:10 of 0.3/20 nFETs, about 2.9% of
@@ -638,8 +663,10 @@ row names; where a row points to it, its figure is not given yet.
        ``none_margin_hot_over_4p5_sigma_us``, ``none_margin_hot`` less 4.5 times
        ``empty_ref_trip_sigma``, must be at least 0. The five corners hold at least 1.0 us
        (``none_margin``).
-     - ``empty_ref_trip_sigma`` (printed, trim bench at tt) and the goal in the next sign-off run.
-       The goal cannot be met while ``none_margin_hot`` is not (row E1).
+     - ``empty_ref_trip_sigma`` (printed, trim bench at tt) and the goal. In the run of 2127ce2
+       (extracted column) the sigma was 0.221 us, so 4.5 sigma is 0.99 us and the hot crossing's
+       limit rises from 0.9 to 0.99 us through the goal. The goal had no figure there and cannot be
+       met while ``none_margin_hot`` is not (row E1).
    * - G3
      - At fs 70 C with a 3.9/20 sink the ramp is at 24 to 46 mV when the reference trips. A weak-
        inversion discharge needs 3 to 4 U_T whatever its W/L, delivers 56 to 79% of its current

@@ -15,7 +15,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 TYPICAL = "tt_1p20V_27C"
-CORNERS = ["tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C", "sf_1p08V_0C", "fs_1p32V_70C"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -142,20 +141,30 @@ def trim_plot(spec):
 # error rate against margin, model
 # ------------------------------------------------------------------------------
 def error_rate_plot(spec):
-    figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    for corner in CORNERS:
-        log = spec / "model" / corner / "command.log"
-        values = figures(log)
-        margins = [0.25 * k for k in range(1, 9)]
-        rates = [need(values, f"error_rate_m{m:.2f}".replace(".", "p"), log) for m in margins]
-        shown = [(m, r) for m, r in zip(margins, rates) if r > 1e-30]
-        axis.semilogy([m for m, _ in shown], [r for _, r in shown], marker="o",
-                      markersize=3, label=corner)
+    """Rates of the model at counts 1, 5 and 10, rebuilt from each corner's
+    block results, at tt and at ff, where the off switches leak most."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import treslide_model as model
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner, style in (("tt_1p20V_27C", "-"), ("ff_1p32V_70C", "--")):
+        path = spec / "model" / corner / "block_results.txt"
+        if not path.is_file():
+            raise PlotError(f"{path} is missing")
+        try:
+            race = model.Treslide(*model.read_results(path.read_text()))
+            for count, colour in ((1, "tab:blue"), (5, "tab:green"), (10, "tab:red")):
+                rates = race.error_rate(model.MARGINS, count)
+                shown = [(m, r) for m, r in zip(model.MARGINS, rates) if r > 1e-30]
+                axis.semilogy([m for m, _ in shown], [r for _, r in shown], style, color=colour,
+                              marker="o", markersize=3, label=f"count {count}, {corner}")
+        except model.ModelError as error:
+            raise PlotError(f"{path}: {error}") from None
     axis.set_xlabel("margin between the two highest columns (counts)")
     axis.set_ylabel("error rate per decision")
-    axis.set_title("Error rate after trim, model (mismatch, trim step, noise estimate)",
+    axis.set_title("Error rate after trim, model (mismatch, leakage, trim step, noise estimate)",
                    fontsize=10)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3, which="both")
     save(figure, "datasheet_error_rate.png")
 

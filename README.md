@@ -53,11 +53,9 @@ The blocks and their main nets are shown below. Each block is one hand-written S
 
 ## 2 Results
 
-The rows of the specification and of the project are below, with the figures of the second
-release's run (`.ci/run` on a clean clone of commit 63b8b40, described below the table), and for
-the rows added since, of the design review's clean-clone run of 62cbb93 and of the race bench at
-the crossings (doc/crossings.md). "Extracted" means that the columns of the bench are the drawn
-column's extracted netlist, with the other blocks as schematics.
+The rows of the specification and of the project are below, with the figures of `.ci/run` on a
+clean clone of commit 2127ce2, described below the table. "Extracted" means that the columns of
+the bench are the drawn column's extracted netlist, with the other blocks as schematics.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -67,43 +65,43 @@ column's extracted netlist, with the other blocks as schematics.
 | winner_delay_slow: valid high with the expected winner at the logic's pins, after the race start | at most 10 us | 7.99 us | ss (7.99 us at every corner) | extracted column | met |
 | supply_current: average analog supply current, five active units a column | at most 2 uA | 0.972 uA | tt | extracted column | met |
 | supply_current_1ua (stretch): the same row at 1 uA, which it sets on the analog current | at most 1 uA | 0.972 uA | tt | extracted column | met on the analog current |
-| the IP's total current, analog and logic, against the stretch figure (not a row) | at most 1 uA | 1.576 uA (0.972 + 0.604) | tt | extracted column, routed logic | missed |
+| the IP's total current, analog and logic, against the stretch figure (not a row) | at most 1 uA | 1.584 uA (0.972 + 0.612) | tt | extracted column, routed logic | missed |
 | column_rank_6_7: counts 6 and 7 ranked both ways after calibration | at least 1 | 1 | all five corners, signoff/treslide_column.toml | extracted column, schematic reference | met |
 | rank_9_10_slow (stretch): counts 9 and 10 ranked both ways | at least 1 | 1 | ss | extracted column | met |
 | trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.195 count | tt, seed 13 of 16 | extracted column | met |
 | trim_error_before (printed, no limit) | none | 0.284 count | tt, largest of 16 seeds | extracted column | printed |
 | model_agreement: model trip at count 5 against the transistors | at most 5% | 1.78% | sf (model early) | model against an extracted column | met |
 | model_agreement_one (project row): the same at count 1 | at most 5% | 1.50% | ff (model late) | model against an extracted column | met |
-| logic_bench: failed checks of the logic bench | 0 | 0 of 127 checks | | RTL, Verilator | met |
+| logic_bench: failed checks of the logic bench | 0 | 0 of 139 checks | | RTL, Verilator | met |
 | logic_reset: outputs unknown after reset | 0 | 0 (RTL and gate-level netlist) | | RTL and Yosys netlist on the kit's cells, Icarus | met |
-| logic_setup_slack: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 1,597.2 ns | | routed netlist | met |
+| logic_setup_slack: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 1,597.3 ns | | routed netlist | met |
 | logic_hold_slack: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.117 ns | | routed netlist | met |
 | logic_route_violations | 0 | 0 | | routed netlist | met |
-| logic_area (printed) | none | 7,361 um2, 528 cells | | routed netlist | printed |
+| logic_area (printed) | none | 7,069 um2, 476 cells | | routed netlist | printed |
 | ramp_slope (project row): ramp slope, node loaded by nine sinks | 19 to 21 mV/us | 19.75 mV/us | tt | schematic | met |
 | one_against_none (project row): one active cell beats seven empty columns and the empty reference | at least 1 | 1 | all five corners | extracted column | met |
 | idle_none (project row): every row off, the logic reports none | at least 1 | 1 | all five corners | extracted column | met |
-| none_margin (project row): every row off, the reference's trip ahead of the edge that reads the latches | at least 1.0 us | 0.32 us | fs, run of 62cbb93 | extracted column | unmet, pending |
-| none_margin_hot (project row): the same at ss 1.32 V 70 C | at least 0.9 us | no trip within the race (fault read) | ss 1.32 V 70 C, race bench at the crossings | extracted column | unmet, pending |
+| none_margin (project row): every row off, the reference's trip ahead of the edge that reads the latches | at least 1.0 us | 0.32 us | fs (0.80 at tt, 0.81 at ss) | extracted column | unmet, pending |
+| none_margin_hot (project row): the same at ss 1.32 V 70 C | at least 0.9 us | not measured: the reference did not trip within the idle race, fault read | ss 1.32 V 70 C | extracted column | unmet, pending |
 | empty_pattern (project row): no active cell after calibration, logic reports none | at least 1 | 1 in every seed | tt, 16 seeds | extracted column | met |
-| empty_ref_trip_sigma (project row, printed): sigma of the reference's trip in the trim bench's empty race | none | given by the next sign-off run | tt, 16 seeds | extracted column | printed |
+| empty_ref_trip_sigma (project row, printed): sigma of the reference's trip in the trim bench's empty race | none | 0.221 us | tt, 16 seeds | extracted column | printed |
 | unit_current (project row): unit source current from the model's block run | 9 to 11 nA | 10.06 to 10.15 nA | all five corners | schematic unit and bias | met |
-| logic_current (project row, stretch): logic supply current at 500 kHz, routed, one decision per period | at most 1 uA | 0.604 uA | typical library | routed netlist | met |
-| goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.576 uA | tt | | met |
-| goal none_margin_hot_over_4p5_sigma_us: none_margin_hot less 4.5 times empty_ref_trip_sigma | at least 0 | given by the next sign-off run | | | unmet while none_margin_hot is |
+| logic_current (project row, stretch): logic supply current at 500 kHz, routed, one decision per period | at most 1 uA | 0.612 uA | typical library | routed netlist | met |
+| goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.584 uA | tt | | met |
+| goal none_margin_hot_over_4p5_sigma_us: none_margin_hot less 4.5 times empty_ref_trip_sigma | at least 0 | no figure, none_margin_hot not measured | | | unmet, pending |
 
-Five clean-clone runs of these benches and circuits on the eight cores of this machine took 56.8 to
-64.3 minutes of wall time, against the specification's aim of 30 minutes for CI
-(doc/failures/cpu_budget.md, section 7).
+The run took 54.7 minutes of wall time. Five clean-clone runs of the previous benches, which lacked
+the race run of none_margin_hot, took 56.8 to 64.3 minutes on the same machine, against the
+specification's aim of 30 minutes for CI (doc/failures/cpu_budget.md, section 7).
 
-The second release's run is `.ci/run` on a clean clone of commit 63b8b40, started 2026-12-25 at
-17:59 UTC with an empty HOME. It runs `signoff run` on signoff/treslide.toml (kind models: the
-whole IP, the model, the logic and its flow) and signoff/treslide_column.toml (kind analog: the
-drawn column) side by side. Its verdict was SIGNOFF PASS for both configurations, and it took
-56.8 minutes. Corners are those of signoff/treslide.limits.toml: tt 1.20 V 27 C, ss 1.08 V 0 C,
-ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C. The rows none_margin and none_margin_hot are unmet
-in the design as it stands, so the next sign-off run will leave them in signoff/pending with
-SIGNOFF OPEN (section 5).
+The run is `.ci/run` on a clean clone of commit 2127ce2, started 2026-12-26 at 02:52 UTC with an
+empty HOME on the eight cores of this machine. It runs `signoff run` on signoff/treslide.toml (kind
+models: the whole IP, the model, the logic and its flow) and signoff/treslide_column.toml (kind
+analog: the drawn column) side by side, and exited 0. The verdict on signoff/treslide.toml was
+SIGNOFF OPEN, with every locked row met and the three unmet items on signoff/pending (none_margin,
+none_margin_hot and the goal on it), and on signoff/treslide_column.toml SIGNOFF PASS. Every planted
+fault was caught. Corners are those of signoff/treslide.limits.toml: tt 1.20 V 27 C, ss 1.08 V 0 C,
+ff 1.32 V 70 C, sf 1.08 V 0 C, fs 1.32 V 70 C.
 
 In every whole-circuit bench (race, trim, column, rank) and in the model bench, the columns are the
 drawn column's extracted netlist. The bias, ramp, inhibit, reference column and wiring stay
@@ -111,73 +109,88 @@ schematics with estimated wire loads. The extracted summing line is 27.5 fF agai
 the schematic estimates (5.81 fF to vssa, 3.59 fF to vdda and 18.12 fF to signal nets, of which
 the latch's rstb with 3.68 fF is the largest). These are the wiring capacitors on the sum net
 of the netlist that `signoff extract signoff/treslide_column.toml treslide_column` writes, on
-commit 245608f; the column's layout has not changed since.
+commit 245608f. The column's layout has not changed since.
 
-The IP draws 1.576 uA at tt: 0.972 uA for the analog part (race bench) and 0.604 uA for the
-logic (flow bench, typical library, of which 0.073 uA is leakage). At the fast library corner
-(1.32 V, -40 C) the logic draws 0.735 uA. That library is cold, so the figure holds no hot
+The IP draws 1.584 uA at tt: 0.972 uA for the analog part (race bench) and 0.612 uA for the
+logic (flow bench, typical library, of which 0.071 uA is leakage). At the fast library corner
+(1.32 V, -40 C) the logic draws 0.743 uA. That library is cold, so the figure holds no hot
 leakage, and the kit's only hot library (slow, 1.08 V, 125 C) was not run for power. The
 specification's stretch row of 1 uA is written on the analog current and is met there, while the
 IP's total misses 1 uA.
 
-The benches print the figures below besides the rows. They come from the same run, except that
-the reference's trip in the idle race is read from that run's raw trip times (the same in the run
-of 62cbb93), and the summing lines' residual and kick are printed from the next sign-off run on.
+The benches print the figures below besides the rows, in the same run. The race bench's column
+headed ss 1.32 V 70 C is its run for the row none_margin_hot, with the ss corner's passives.
 
-| Figure | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| race: analog supply current, uA | 0.972 | 0.946 | 1.198 | 0.949 | 1.002 |
-| race: winner output (valid with the winner at the logic's pins) after the race start, us | 7.989 | 7.989 | 7.991 | 7.989 | 7.989 |
-| race: winning latch set after the race start, us | 2.84 | 2.84 | 2.71 | 2.77 | 2.98 |
-| race: winner's lead over the runner-up's trip, us | 0.91 | 0.87 | 0.91 | 0.84 | 1.02 |
-| race: highest summing line 50 ns before the race start (reset residual), mV | next run | next run | next run | next run | next run |
-| race: highest summing line in the 200 ns after rst falls (kick), mV | next run | next run | next run | next run | next run |
-| race: trim codes of the eight columns | all 10 | all 10 | all 11 | all 10 | all 10 |
-| race: vbp rise over the pattern race, mV | 1.28 | 1.40 | 1.92 | 1.55 | 1.09 |
-| race, idle: the logic reads none | yes | yes | yes | yes | yes |
-| race, idle: the reference's trip after the race start (the none decision's time), us | 7.20 | 7.19 | 6.61 | 6.94 | 7.68 |
-| race, idle: first empty column's trip after the reference's, us | 0.63 | 0.68 | 0.21 | 0.63 | none in the race |
-| race, one cell: column 3 trips after the race start, us | 6.27 | 6.22 | 5.86 | 6.02 | 6.71 |
-| race, one cell: column 3's lead over the reference's trip, us | 0.76 | 0.78 | 0.81 | 0.75 | 0.81 |
-| column (signoff/treslide_column.toml): vbp rise over the first race, mV | 6.52 | 6.01 | 7.16 | 6.09 | 7.17 |
-| column: ramp slope with the column's loads, mV/us | 21.0 | 20.6 | 21.6 | 21.3 | 20.3 |
-| column: trim code of column 0 | 9 | 10 | 11 | 10 | 10 |
-| model: detector trip of the extracted column at count 5 (mid-code), us | 3.45 | 3.46 | 3.23 | 3.34 | 3.65 |
-| model: the model's trip at count 5, us | 3.42 | 3.41 | 3.27 | 3.28 | 3.64 |
-| model: model against the column at count 5, % | -0.91 | -1.50 | +1.19 | -1.78 | -0.13 |
-| model: detector trip of the extracted column at count 1 (mid-code), us | 6.42 | 6.47 | 5.83 | 6.19 | 6.84 |
-| model: the model's trip at count 1, us | 6.40 | 6.41 | 5.91 | 6.14 | 6.86 |
-| model: model against the column at count 1, % | -0.36 | -0.95 | +1.50 | -0.77 | +0.33 |
-| model: unit mismatch sigma, % | 2.04 | 2.23 | 1.78 | 2.23 | 1.78 |
-| model: unit source current, nA | 10.11 | 10.06 | 10.15 | 10.10 | 10.12 |
-| model: summing-line noise at the trip, mV rms (estimate) | 4.84 | 5.21 | 4.17 | 5.06 | 4.46 |
-| model: error rate at a margin of 0.5 count | 2.1e-8 | 1.1e-7 | 4.7e-9 | 1.2e-7 | 1.7e-9 |
-| model: none decision, error rate (estimate) | 1.9e-5 | 6.0e-5 | 4.0e-3 | 6.6e-5 | 2.5e-6 |
-| model: one count against none, error rate (estimate) | 1.3e-4 | 3.2e-4 | 3.9e-2 | 3.5e-4 | 2.9e-5 |
+| Figure | tt | ss | ff | sf | fs | ss 1.32 V 70 C |
+|---|---|---|---|---|---|---|
+| race: analog supply current, uA | 0.972 | 0.946 | 1.198 | 0.949 | 1.002 | 0.970 |
+| race: winner output (valid with the winner at the logic's pins) after the race start, us | 7.989 | 7.989 | 7.991 | 7.989 | 7.989 | 7.989 |
+| race: winning latch set after the race start, us | 2.84 | 2.84 | 2.71 | 2.77 | 2.98 | 3.32 |
+| race: winner's lead over the runner-up's trip, us | 0.91 | 0.87 | 0.91 | 0.84 | 1.02 | 1.07 |
+| race: highest summing line 50 ns before the race start (reset residual), mV | 0.21 | 0.27 | 0.21 | 0.26 | 0.20 | 0.21 |
+| race: highest summing line in the 200 ns after rst falls (kick), mV | 54.2 | 48.9 | 58.7 | 49.0 | 58.8 | 59.1 |
+| race: trim codes of the eight columns | all 10 | all 10 | all 11 | all 10 | all 10 | all 9 |
+| race: vbp rise over the pattern race, mV | 1.28 | 1.40 | 1.92 | 1.55 | 1.09 | 1.52 |
+| race, idle: the logic reads none | yes | yes | yes | yes | yes | no, fault |
+| race, idle: the reference's trip after the race start (the none decision's time), us | 7.20 | 7.19 | 6.61 | 6.94 | 7.68 | not within the race |
+| race, idle: the reference's trip ahead of the read edge (none_margin_us), us | 0.80 | 0.81 | 1.38 | 1.06 | 0.32 | none |
+| race, idle: first empty column's trip after the reference's, us | 0.63 | 0.68 | 0.21 | 0.63 | none in the race | none in the race |
+| race, one cell: column 3 trips after the race start, us | 6.27 | 6.22 | 5.86 | 6.02 | 6.71 | 7.41 |
+| race, one cell: column 3's lead over the reference's trip, us | 0.76 | 0.78 | 0.81 | 0.75 | 0.81 | reference after the race |
+| column (signoff/treslide_column.toml): vbp rise over the first race, mV | 6.52 | 6.01 | 7.16 | 6.09 | 7.17 | |
+| column: ramp slope with the column's loads, mV/us | 21.0 | 20.6 | 21.6 | 21.3 | 20.3 | |
+| column: trim code of column 0 | 9 | 10 | 11 | 10 | 10 | |
+| model: detector trip of the extracted column at count 5 (mid-code), us | 3.45 | 3.46 | 3.23 | 3.34 | 3.65 | |
+| model: the model's trip at count 5, us | 3.42 | 3.41 | 3.27 | 3.28 | 3.64 | |
+| model: model against the column at count 5, % | -0.91 | -1.50 | +1.19 | -1.78 | -0.13 | |
+| model: detector trip of the extracted column at count 1 (mid-code), us | 6.42 | 6.47 | 5.83 | 6.19 | 6.84 | |
+| model: the model's trip at count 1, us | 6.40 | 6.41 | 5.91 | 6.14 | 6.86 | |
+| model: model against the column at count 1, % | -0.36 | -0.95 | +1.50 | -0.77 | +0.33 | |
+| model: count spacing, counts 5 to 6, extracted column alone, us | 0.506 | 0.481 | 0.508 | 0.464 | 0.567 | |
+| model: count spacing, counts 5 to 6, model, us | 0.514 | 0.489 | 0.522 | 0.476 | 0.578 | |
+| model: unit mismatch sigma, % | 2.04 | 2.23 | 1.78 | 2.23 | 1.78 | |
+| model: unit source current, nA | 10.11 | 10.06 | 10.15 | 10.10 | 10.12 | |
+| model: summing-line noise at the trip, mV rms (estimate) | 4.84 | 5.21 | 4.17 | 5.06 | 4.46 | |
+| model: error rate of two columns at count 1, margin 0.5 count | 3.2e-5 | 8.4e-5 | 6.1e-3 | 9.2e-5 | 5.7e-6 | |
+| model: the same at count 5 | 2.1e-8 | 9.9e-8 | 3.7e-6 | 1.2e-7 | 1.6e-9 | |
+| model: the same at count 10 | 2.6e-4 | 6.0e-4 | 7.4e-5 | 6.1e-4 | 6.3e-5 | |
+| model: none decision, any of eight empty columns, error rate (estimate) | 1.5e-4 | 4.6e-4 | 2.6e-2 | 5.1e-4 | 2.0e-5 | |
+| model: one count against none, error rate (estimate) | 1.3e-4 | 3.2e-4 | 1.2e-4 | 3.4e-4 | 2.7e-5 | |
 
 The winner delay is the rise of valid with the expected winner at the logic's pins. The logic reads
 the latches once, at the fourth rising clock edge after the race start, so the delay is 8 us and a
-clock-to-output delay at every corner, and the winning latch's own rise (latch delay) comes 2.7 to
-3.0 us into the race. The idle race is the first normal period (74.5 to 84.5 us), with every row
-off, ones in the columns and zeros in the reference. Its reference, with one and a half units, is
-the slowest line that must trip, and its trip is the none decision's time. It trips first at every
-corner and the logic reads none, but at fs it trips 7.68 us into the race, 0.32 us ahead of the
-read edge against the 1.0 us that none_margin asks. The empty columns trip on leakage alone after
-the reference, 0.21 us after it at ff, and at fs only in the next period. The one-cell race drives
-row 0 alone after one wordline pulse has rewritten it with a single one in column 3. Every other
-column is empty, and the reference is empty with its half unit on.
+clock-to-output delay at every corner, and the winning latch's own rise comes 2.7 to 3.0 us into
+the race. The idle race is the first normal period (74.5 to 84.5 us), with every row off, ones in
+the columns and zeros in the reference. Its reference, with one and a half units, is the slowest
+line that must trip, and its trip is the none decision's time. It trips first at every corner and
+the logic reads none, but at fs it trips 7.68 us into the race, 0.32 us ahead of the read edge
+against the 1.0 us that none_margin asks, and at ss 1.32 V 70 C not within the race, so the logic
+reads fault on an empty input there. The empty columns trip on leakage alone after the reference,
+0.21 us after it at ff, and at fs only in the next period. The one-cell race drives row 0 alone
+after one wordline pulse has rewritten it with a single one in column 3. Every other column is
+empty, and the reference is empty with its half unit on.
 
-The race bench of this run read each summing line at rst's 50% crossing, inside the edge, where the
-latch's rstb couples 3.68 fF into the line. Its highest figure, 39.4 mV at fs, held part of that
-kick, depending on where a timepoint landed, and is no reset residual (design review, row E4). The
-bench now reads the residual 50 ns before the race starts (sum_residual_max_mv) and the kick as
-the peak in the 200 ns after rst falls (sum_kick_max_mv).
+The summing lines are read twice around the pattern race's start. The residual of the reset, 50 ns
+before the race starts, is 0.20 to 0.27 mV. As rst falls, the latch's rstb couples into the line,
+which peaks at 48.9 to 58.8 mV at the five corners within the 200 ns after the edge.
+The kick stays more than 210 mV below the detector's trip at every corner (273 to 502 mV, model
+bench).
 
-In the 16 trim seeds the count spacing near count 5 was 0.37 to 0.51 us, and the trim codes
-6 to 13. After trim the mean error was +0.077 count with 127 of 128 columns positive
-(doc/failures/trim_offset.md). In the empty race the reference tripped in every seed, and the
-logic reported none in every seed. The bias settles 32.9 to 38.9 us after boost at the nine
-crossings (bias bench, doc/crossings.md). The race bench prints no bias figure.
+In the 16 trim seeds the count spacing near count 5 was 0.37 to 0.51 us (0.43 us on average), and
+the trim codes 6 to 13. After trim the mean error was +0.077 count with 127 of 128 columns positive
+(doc/failures/trim_offset.md). In the empty race the reference tripped in every seed, 6.83 to
+7.79 us into the race with a sigma of 0.221 us, and the logic reported none in every seed. Four
+and a half times that sigma is 0.99 us, so the limit at the hot crossing rises from 0.9 to 0.99 us
+through the goal on none_margin_hot. The model's column deck spaces counts 5 and 6 of the drawn
+column, racing alone, by 0.464 to 0.567 us, and the model agrees within 2.6% at every corner, so
+the trim bench's smaller spacing comes from the whole IP, where eight columns race on the shared
+ramp and vbp. That difference has not been traced to a term. The bias settles 32.9 to 38.9 us
+after boost at the nine crossings (bias bench, doc/crossings.md). The race bench prints no bias
+figure.
+
+`make lowend` was run once, on two mismatch seeds at fs, the fewest that `signoff sim` runs. Both
+seeds read none in the idle race and winner 3 in the one-cell race, with none_margin_us of 0.443
+and 0.627 us (doc/lowend.md).
 
 The vbp rise is common to every column (doc/failures/vbp_kick.md). The column bench's seven
 stand-in columns swing together, so its figure is the harder case, and the race bench's is the
@@ -190,19 +203,20 @@ while the two configurations shared the eight cores. The table gives every bench
 
 | Bench | Runs | CPU time, s | Timepoints | Rejected timepoints | Newton iterations |
 |---|---|---|---|---|---|
-| trim | 16 seeds at tt | 988 to 1,162 (16,896 in all) | 32,728 to 35,428 | 8,124 to 8,974 | 98,673 to 106,834 |
-| race | five corners | 982 to 1,040 | 30,004 to 31,804 | 6,523 to 7,378 | 86,933 to 93,880 |
-| column (signoff/treslide_column.toml) | five corners | 251 to 260 | 20,717 to 21,240 | 4,702 to 4,949 | 60,257 to 62,869 |
-| rank | ss | 248 | 20,362 | 4,825 | 60,717 |
-| ramp | tt | 4.5 | 3,835 | 196 | 10,484 |
-| model | five corners, eleven decks each | 25.6 to 29.0 a corner | not printed | not printed | not printed |
+| trim | 16 seeds at tt | 969 to 1,057 (16,204 in all) | 32,728 to 35,428 | 8,124 to 8,974 | 98,673 to 106,834 |
+| race | five corners and ss 1.32 V 70 C | 848 to 939 (5,409 in all) | 29,638 to 31,804 | 6,523 to 7,378 | 86,933 to 93,880 |
+| column (signoff/treslide_column.toml) | five corners | 210 to 221 | 20,717 to 21,240 | 4,702 to 4,949 | 60,257 to 62,869 |
+| rank | ss | 207 | 20,362 | 4,825 | 60,717 |
+| ramp | tt | 5.7 | 3,835 | 196 | 10,484 |
+| model | five corners, twelve decks each | 38 to 43 a corner | not printed | not printed | not printed |
 
-The logic and flow benches run no ngspice. In the run they took about 13 s and 271 s of wall time
+The logic and flow benches run no ngspice. In the run they took about 14 s and 433 s of wall time
 (their log files' times). The faults reran their rows (ramp and model at five corners, the logic
-bench twice) in 69 s, and the drawn column's layout fault its DRC in 10 s. The whole `.ci/run` took
-56.8 minutes of wall time, and its benches 6.6 CPU-hours of ngspice (23,665 CPU-s, the faults'
-reruns left out). The machine's speed varies by about a fifth between runs of the same design.
-The earlier runs, the timing of the change to 500 kHz and the CPU gates are in
+bench twice) in 86 s, and the drawn column's layout fault its DRC in 10 s. The whole `.ci/run` took
+54.7 minutes of wall time, and its benches 6.4 CPU-hours of ngspice (23,096 CPU-s, the faults'
+reruns left out). The row none_margin_hot adds one race run (848 CPU-s) to the sign-off, and no
+bench gained a period. The machine's speed varies by about a fifth between runs of the same
+design. The earlier runs, the timing of the change to 500 kHz and the CPU gates are in
 doc/failures/cpu_budget.md, sections 6 and 7.
 
 ### Benches
@@ -214,7 +228,7 @@ doc/failures/cpu_budget.md, sections 6 and 7.
 | rank | bench/rank.sp | as column, 9 against 10 both ways |
 | trim | bench/trim.sp | whole IP and logic on 16 fixed mismatch seeds: one mid-code race, calibration, five and six rows (count spacing), then a race with every row off |
 | ramp | bench/ramp.sp | ramp block with nine sink gates on its node |
-| model | model/bench.py | block runs of the unit, the sink's current and capacitances, the ramp (its simulated table, with the drawn column's race-start kick), the summing line, the leakage of the off rows, noise and four mismatch seeds; the model built from them; one extracted column at counts 5 and 1 against the model's crossings |
+| model | model/bench.py | block runs of the unit, the sink's current and capacitances, the ramp (its simulated table, with the drawn column's race-start kick), the summing line, the leakage of the off rows, noise and four mismatch seeds; the model built from them; one extracted column at counts 5, 6 and 1 against the model's crossings |
 | logic | tests/logic/run.sh | Verilator bench of treslide_ctrl around a behavioural column model, and the reset test on the RTL and on a Yosys netlist mapped to the kit's cells, in Icarus |
 | flow | flow/flow.py | the kit's OpenROAD flow on treslide_ctrl at a 2 us clock, slow and fast corners with a 5% derate, and the power of the routed netlist with one decision per period at the typical and fast library corners |
 
@@ -272,7 +286,8 @@ mk/crossings.toml. It is not part of CI, and its last results are in doc/crossin
 
 `make lowend` runs the race bench on four fixed mismatch seeds at tt, fs 1.32 V 70 C and ff 1.32 V
 70 C, from mk/lowend.toml, and bench/lowend.py prints each seed's idle and one-cell decisions, the
-reference's margin to the read edge and the one-cell column's lead. It is not part of CI.
+reference's margin to the read edge and the one-cell column's lead. It is not part of CI, and its
+last results are in doc/lowend.md.
 
 ## 4 Notes on the tools
 
@@ -301,7 +316,7 @@ reference's margin to the read edge and the one-cell column's lead. It is not pa
 - The platform's default clock buffer (sg13g2_buf_4) took a third of the logic's power at 1 MHz.
   flow/config.mk builds the clock tree from sg13g2_buf_1, which brought the logic's current from
   1.13 to 1.01 uA at 1 MHz (flow runs of 2026-12-25). At 500 kHz the routed logic draws
-  0.604 uA, of which 0.073 uA is leakage (flow bench of the run of section 2). The clock tree and
+  0.612 uA, of which 0.071 uA is leakage (flow bench of the run of section 2). The clock tree and
   its 13 latency buffers take about 0.22 of the 0.73 uW (a per-instance power report of a flow run
   of 2026-12-25, not committed).
 - The reset test runs on the RTL and on a Yosys netlist mapped to the kit's cells, simulated in
@@ -314,31 +329,32 @@ reference's margin to the read edge and the one-cell column's lead. It is not pa
 
 ## 5 What remains
 
-Both configurations gave SIGNOFF PASS in the run of section 2. The rows none_margin and
-none_margin_hot, added since, are unmet, so the next sign-off run will leave them in
-signoff/pending with SIGNOFF OPEN until the column's margins are resized. What is not met is
-below.
+In the run of section 2 every locked row was met. signoff/treslide.toml gave SIGNOFF OPEN,
+because the project rows none_margin and none_margin_hot and the goal on the latter are unmet and
+stand in signoff/pending until the column's margins are resized. signoff/treslide_column.toml gave
+SIGNOFF PASS. What is not met is below.
 
 - The none decision comes late. With every row off the reference trips 7.68 us into the 8 us race
-  at fs, 0.32 us ahead of the read edge against the 1.0 us of none_margin, and at ss 1.32 V 70 C
-  it does not trip within the race, so the logic reads fault on an empty input there against the
-  0.9 us of none_margin_hot (doc/crossings.md, doc/failures/reference_late_hot.md). Mismatch of the
-  reference's own devices and of the ramp moves the trip by an estimated sigma of 0.17 to 0.21 us
-  (design review, rows E1, G2 and G3). The goal none_margin_hot_over_4p5_sigma_us cannot be met
-  while none_margin_hot is not.
+  at fs, 0.32 us ahead of the read edge against the 1.0 us of none_margin (0.80 us at tt and
+  0.81 us at ss), and at ss 1.32 V 70 C it does not trip within the race, so the logic reads fault
+  on an empty input there against the 0.9 us of none_margin_hot (doc/crossings.md,
+  doc/failures/reference_late_hot.md). Over the trim bench's 16 mismatch seeds the reference's
+  trip has a sigma of 0.221 us at tt, so the hot crossing needs 0.99 us, which the goal
+  none_margin_hot_over_4p5_sigma_us holds (design review, rows E1, G2 and G3).
 - The none and one-against-none decisions have too little margin for mismatch and leakage. The
   sink's gain error, the calibration rows' unit mismatch, the trim residual and the off switches'
-  leakage (0.35 nA a switch at ff 1.32 V 70 C) together leave both decisions short of 4.5 sigma by
-  the design review's arithmetic (rows D3, D4, F4 and G1). The model's none and one-against-none
-  rates in section 2 come from the model of that run, which took one empty column rather than any
-  of eight and a reference holding ones where it holds zeros, and its error rate against margin
-  was the count-5 case alone (design review, rows E7 and E8). The next sign-off run gives the
-  corrected rates.
-- The IP's total current at typical, 1.576 uA with its logic, misses the stretch figure of
+  leakage (0.35 nA a switch at ff 1.32 V 70 C) together leave both decisions short of 4.5 sigma
+  (design review, rows D3, D4, F4 and G1). The model puts the none decision, any of the eight
+  empty columns against the reference, at 2.2 to 4.2 sigma of worst margin and at error rates of
+  2.0e-5 (fs) to 2.6e-2 (ff), and one count against none at 3.0 to 3.7 sigma and 2.7e-5 to 3.4e-4
+  (estimates, section 2). Between two columns at a margin of 0.5 count the model gives 6.1e-3 at
+  count 1 at ff, where the off switches leak most, and up to 6.1e-4 at count 10, where the sink
+  gain error is largest.
+- The IP's total current at typical, 1.584 uA with its logic, misses the stretch figure of
   1 uA, which the specification's stretch row sets on the analog current alone (section 2).
-- A sign-off takes 56.8 to 64.3 minutes on eight cores, against the specification's aim of
-  30 minutes for CI, and a trim seed takes more than 1,000 CPU-s at tt
-  (doc/failures/cpu_budget.md).
+- A sign-off takes 54.7 minutes on eight cores (56.8 to 64.3 minutes for the previous benches),
+  against the specification's aim of 30 minutes for CI, and 9 of the 16 trim seeds took more than
+  1,000 CPU-s at tt (doc/failures/cpu_budget.md).
 
 The sign-off leaves the checks below out.
 
@@ -366,8 +382,8 @@ The sign-off leaves the checks below out.
   (doc/failures/idle_race_timestep.md, design review, row E3). Of the crossings only
   ss 1.32 V 70 C is in the sign-off, through none_margin_hot.
 - The latch's reset line runs beside the summing line and couples 3.68 fF into it as the race
-  starts. The race bench prints that kick from the next sign-off run on (design review, rows D11
-  and E4).
+  starts. The race bench reads the kick at 48.9 to 58.8 mV at the five corners, against a reset
+  residual of 0.20 to 0.27 mV (design review, rows D11 and E4).
 - The specification leaves a row decoder, the write periphery and wider columns to a later
   release.
 

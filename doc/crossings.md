@@ -92,3 +92,10 @@ ss 1.32 V 70 C, and it is not met until the column's margins are resized (design
 Two runs stopped with "Timestep too small" where identical empty columns trip together, in the
 idle race and in the one-cell race, so the 120 ns step of the race bench holds the five sign-off
 corners only (doc/failures/idle_race_timestep.md, design review, row E3).
+
+The sign-off run of 2127ce2 (a clean-clone `.ci/run`, 2026-12-26, extracted column) reran the race
+bench at ss 1.32 V 70 C as the row none_margin_hot, with the ss corner's wcs passives. The reference
+again did not trip within the idle race, and the logic read fault. The one-cell race was read right,
+with column 3 tripping 7.41 us into the race and the reference not within it. A `signoff sim` run of
+the race bench at tt 1.32 V 70 C on 2127ce2 (extracted column, 2026-12-26) gave none_margin_us
+0.170 us, as the race bench of 63b8b40 gave there (0.17 us).

@@ -2,18 +2,18 @@
 
 treslide is an argmax read-out for a compute-in-memory array on IHP SG13G2. It ranks eight
 binary-weight columns of ten rows in the time domain and reports the column with the largest
-count, from a 1.08 to 1.32 V supply at 0 to 70 C, drawing 1.576 uA at typical: 0.972 uA for
-its analog part and 0.604 uA for its control logic at 500 kHz with one decision per 10 us
+count, from a 1.08 to 1.32 V supply at 0 to 70 C, drawing 1.584 uA at typical: 0.972 uA for
+its analog part and 0.612 uA for its control logic at 500 kHz with one decision per 10 us
 period.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
-or the extracted layout. "The sign-off run" is `.ci/run` on a clean clone of commit 63b8b40, run
-on 2026-12-25 in 56.8 minutes, which runs `signoff run` on signoff/treslide.toml and
-signoff/treslide_column.toml. Both configurations gave SIGNOFF PASS. In that run the race, trim,
-column, rank and model benches simulate the drawn and extracted column. The bias, ramp, inhibit,
-reference column and wiring are schematics with estimated wire loads. The none decision's figures
-come from the same benches in the design review's clean-clone run of 62cbb93, which changed only
-documents, and from the race bench at the crossings (doc/crossings.md).
+or the extracted layout. "The sign-off run" is `.ci/run` on a clean clone of commit 2127ce2, run
+on 2026-12-26 in 54.7 minutes, which runs `signoff run` on signoff/treslide.toml and
+signoff/treslide_column.toml. Every locked row was met. signoff/treslide.toml gave SIGNOFF OPEN,
+with the unmet none margins of section 4 on signoff/pending, and signoff/treslide_column.toml gave
+SIGNOFF PASS. In that run the race, trim, column, rank and model benches simulate the drawn and
+extracted column. The bias, ramp, inhibit, reference column and wiring are schematics with
+estimated wire loads.
 
 ## 1 Description
 
@@ -130,8 +130,12 @@ two-count margin.
 | One active cell against seven empty columns, trip after the race start | 6.27 | 6.22 | 5.86 | 6.02 | 6.71 | us | extracted column |
 | One active cell: lead over the reference's trip | 0.76 | 0.78 | 0.81 | 0.75 | 0.81 | us | extracted column |
 | Every row off: none read | yes | yes | yes | yes | yes | | extracted column |
+| Every row off: the reference's trip after the race start (none decision) | 7.20 | 7.19 | 6.61 | 6.94 | 7.68 | us | extracted column |
+| Every row off: the reference's trip ahead of the read edge (limit 1.0) | 0.80 | 0.81 | 1.38 | 1.06 | 0.32 | us | extracted column |
 | Every row off: first empty column's trip after the reference's | 0.63 | 0.68 | 0.21 | 0.63 | after the race | us | extracted column |
 | vbp rise in a race, whole IP | 1.28 | 1.40 | 1.92 | 1.55 | 1.09 | mV | extracted column |
+| Summing lines 50 ns before the race start (reset residual), highest | 0.21 | 0.27 | 0.21 | 0.26 | 0.20 | mV | extracted column |
+| Summing lines in the 200 ns after rst falls (rstb kick), highest | 54.2 | 48.9 | 58.7 | 49.0 | 58.8 | mV | extracted column |
 | Counts 6 and 7 ranked both ways (column bench, signoff/treslide_column.toml) | yes | yes | yes | yes | yes | | extracted column |
 | Ramp slope with the column's loads (column bench) | 21.0 | 20.6 | 21.6 | 21.3 | 20.3 | mV/us | extracted column |
 | Unit source current | 10.11 | 10.06 | 10.15 | 10.10 | 10.12 | nA | schematic (model bench) |
@@ -143,29 +147,32 @@ The none decision is the slowest. With every row off (the race bench's idle race
 columns and zeros in the reference) the reference, at one and a half units, must trip before the
 edge that reads the latches, the fourth rising clock edge after the race start. The table gives
 its trip after the race start (idle_ref_trip_us) and its margin to that edge (none_margin_us) at
-the five corners in the run of 62cbb93, and at the hot crossings in the race bench's run at the
-crossings (benches of 63b8b40), all with the extracted column.
+the five corners and at ss 1.32 V 70 C (row none_margin_hot) in the sign-off run, at tt 1.32 V
+70 C in a `signoff sim` run of the race bench of 2127ce2, and at tt 1.08 V 70 C in the race
+bench's run at the crossings (benches of 63b8b40, margin taken as 8.0 us less the trip), all with
+the extracted column.
 
 | Condition | Reference's trip (us) | Margin to the read edge (us) | Limit (us) | Logic reads |
 |---|---|---|---|---|
 | tt 1.20 V 27 C | 7.20 | 0.80 | at least 1.0 | none |
 | ss 1.08 V 0 C | 7.19 | 0.81 | at least 1.0 | none |
-| ff 1.32 V 70 C | 6.61 | 1.39 | at least 1.0 | none |
+| ff 1.32 V 70 C | 6.61 | 1.38 | at least 1.0 | none |
 | sf 1.08 V 0 C | 6.94 | 1.06 | at least 1.0 | none |
 | fs 1.32 V 70 C | 7.68 | 0.32 | at least 1.0 | none |
 | tt 1.08 V 70 C, crossing | 7.76 | 0.24 | | none |
 | tt 1.32 V 70 C, crossing | 7.83 | 0.17 | | none |
-| ss 1.32 V 70 C, crossing | no trip within the race | below zero | at least 0.9 | fault |
+| ss 1.32 V 70 C, crossing | no trip within the race | none | at least 0.99 (0.9, raised to 4.5 sigma) | fault |
 
-The margins in the table are taken as 8.0 us, the read edge's time after the race start, less the
-trip. The race bench prints none_margin_us against the clock edge itself from the next sign-off run
-on. At the other crossings the reference trips 6.66 to 7.00 us into the race, and the race bench
-stops at ss 1.08 V 0 C with bcs passives before the idle race ends (section 9). The limits are the
-project rows none_margin (five corners) and none_margin_hot (ss 1.32 V 70 C, the crossing where the
-reference trips latest). Neither is met, and at ss 1.32 V 70 C the logic reads fault on an empty
-input (design review, row E1). On a die the trip also moves with the mismatch of the reference and
-of the ramp. Its sigma over the trim bench's 16 seeds (empty_ref_trip_sigma) comes from the next
-sign-off run, and where 4.5 times it exceeds 0.9 us it sets the limit at the hot crossing.
+At the other crossings the reference trips 6.66 to 7.00 us into the race (race bench at the
+crossings, benches of 63b8b40), and the race bench stops at ss 1.08 V 0 C with bcs passives before
+the idle race ends (section 9). The limits are the project rows none_margin (five corners) and
+none_margin_hot (ss 1.32 V 70 C, the crossing where the reference trips latest). Neither is met,
+and at ss 1.32 V 70 C the logic reads fault on an empty input (design review, row E1). On a die the
+trip also moves with the mismatch of the reference and of the ramp. Over the trim bench's 16 seeds
+at tt the reference's trip in the empty race lies between 6.83 and 7.79 us with a sigma of
+0.221 us (empty_ref_trip_sigma), so 4.5 sigma is 0.99 us, and a goal of the sign-off raises the
+limit at the hot crossing from 0.9 to that figure. `make lowend` reads the margin on mismatch seeds
+(doc/lowend.md). Two seeds at fs gave 0.443 and 0.627 us, with both decisions right.
 
 The trim bench runs the whole IP on 16 fixed mismatch seeds at tt. The threshold error is the
 difference between a column's and the reference's detector trip at the calibration count, in
@@ -179,6 +186,7 @@ units of the count spacing.
 | Trim codes | 6 to 13 | extracted column |
 | Count spacing near count 5 | 0.37 to 0.51 us | extracted column |
 | Empty array after calibration reported as none | 16 of 16 seeds | extracted column |
+| Reference's trip in the empty race, after the race start | 6.83 to 7.79 us, sigma 0.221 us | extracted column |
 
 The error after trim is positive because the search keeps the highest code at which a column still
 loses to the reference, so every column ends 0 to 1 LSB weaker (doc/failures/trim_offset.md).
@@ -187,9 +195,9 @@ loses to the reference, so every column ends 0 to 1 LSB weaker (doc/failures/tri
 
 The supply current is the average over one decision period after calibration. The logic's current
 comes from the routed netlist at 500 kHz, with the activity of one decision per period, at the
-typical library corner (section 6): 0.604 uA, of which 0.073 uA is leakage, and 0.735 uA at
+typical library corner (section 6): 0.612 uA, of which 0.071 uA is leakage, and 0.743 uA at
 the fast library corner (1.32 V, -40 C; cold, so without hot leakage; the kit's slow library at
-125 C was not run for power). With the analog 0.972 uA the IP draws 1.576 uA at typical, against the
+125 C was not run for power). With the analog 0.972 uA the IP draws 1.584 uA at typical, against the
 2 uA limit. The specification's stretch row of 1 uA is written on the analog current, which meets
 it; the IP's total does not.
 
@@ -213,7 +221,7 @@ in two successive periods. This ready test shows that the reference fires within
 that the bias has settled: the bias bench gives 32.9 to 38.9 us from boost until the unit current
 is within 1% of its final value. In the race bench at tt the reference fired in the first two
 calibration races, and vbp at their starts was 200 and 54 mV from its level at the end of
-calibration (race bench, tt, extracted column, the sign-off run). The logic then runs one race for each trim
+calibration (race bench of commit 63b8b40, tt, extracted column). The logic then runs one race for each trim
 bit from the MSB. Every column starts from its code with the bit under test set, and a column that
 beat the reference clears the bit. A race in which the reference did not fire is repeated.
 
@@ -232,7 +240,8 @@ rising edge of cal_start by 404 to 414 us.
 | Winner output (valid with the winner at the logic's pins) after the race start | 7.99 us at every corner | race bench, extracted column, five corners (limit 10 us at ss) |
 | Winning latch set after the race start | 2.71 to 2.98 us | race bench, extracted column, five corners |
 | One active cell against seven empty columns, trip after the race start | 5.86 to 6.71 us | race bench, extracted column, five corners |
-| Every row off, the reference's trip after the race start (the none decision) | 6.61 to 7.68 us, none within the race at ss 1.32 V 70 C | race bench, extracted column, run of 62cbb93 and crossings (section 4) |
+| Every row off, the reference's trip after the race start (the none decision) | 6.61 to 7.68 us, none within the race at ss 1.32 V 70 C | race bench, extracted column, five corners and ss 1.32 V 70 C (section 4) |
+| Every row off, the reference's trip ahead of the read edge | 0.32 to 1.38 us (limit 1.0 us), none at ss 1.32 V 70 C | race bench, extracted column, five corners and ss 1.32 V 70 C (section 4) |
 
 ![One race at tt](datasheet_race.png)
 
@@ -258,17 +267,17 @@ The logic was checked by the runs below.
 
 | Check | Result | Run |
 |---|---|---|
-| Verilator bench around a behavioural column model (calibration to the codes that known offsets ask for, the ready test and its repeat, read-out, the reference alone (none), nothing fired (fault), a column stuck on and one stuck off (fault with cal_done), the watchdog with the reference firing in search race 30 only (cal_fail at 40 periods), a tie, reset in a race) | 127 checks, 0 failed | logic bench, sign-off run |
+| Verilator bench around a behavioural column model (calibration to the codes that known offsets ask for, the ready test and its repeat, read-out, the reference alone (none), nothing fired (fault), a column stuck on and one stuck off (fault with cal_done), the watchdog with the reference firing in search race 30 only (cal_fail at 40 periods), a search ending in calibration period 40 (cal_done) and one left open after it (cal_fail), a tie, a column latched together with the reference, the reference with two columns, cal_start held high through a cal_fail, reset in a race) | 139 checks, 0 failed | logic bench, sign-off run |
 | Icarus reset test on the RTL, outputs sampled after reset | 2,071 samples, 0 unknown | logic bench, sign-off run |
 | The same reset test on a Yosys netlist mapped to the kit's cells, with the kit's cell models; its outputs must repeat the RTL's sample by sample | 2,071 samples, 0 unknown, no difference | logic bench, sign-off run |
-| The reset test on a copy with start_pending's reset left out (planted fault logic_reset_missing) | caught by logic_reset: 0 unknown outputs on the RTL, 53 on the gates | tests/logic/run.sh on a patched copy, 2026-12-25; fault run of the sign-off run |
+| The reset test on a copy with start_pending's reset left out (planted fault logic_reset_missing) | caught by logic_reset: 0 unknown outputs on the RTL, 53 on the gates | fault run of the sign-off run |
+| The bench on a copy that raises valid for any fired column (planted fault logic_tie_valid) | caught by logic_bench: 1 failed check | fault run of the sign-off run |
 | Whole IP through ngspice's d_cosim | every race row met | race, trim, column and rank benches |
 
-The logic bench now holds 139 checks, and the next sign-off run gives its result. The added cases
-latch a column together with the reference, the reference with two columns and a column alone,
-hold cal_start high through a cal_fail, and end the search in calibration period 40 (cal_done) or
-leave one bit open after it (cal_fail). Four changes to the logic that passed the 127 checks each
-fail the new bench (design review, rows E6 and E9).
+Four changes to the logic (valid for any single column even beside the reference, none whenever
+the reference fired, winner loaded beside the reference, and a start on the level of cal_start
+rather than its edge) passed the bench's earlier 127 checks and each fail the 139 checks above
+(doc/failures/logic_bench_marginal_races.md).
 
 The kit's OpenROAD flow (flow/flow.py) places and routes treslide_ctrl and times it at the slow
 (1.08 V 125 C) and fast (1.32 V -40 C) library corners with a 5% derate.
@@ -276,13 +285,13 @@ The kit's OpenROAD flow (flow/flow.py) places and routes treslide_ctrl and times
 | Figure | Value |
 |---|---|
 | Clock period | 2 us (500 kHz) |
-| Setup slack, worst corner | 1,597.2 ns |
+| Setup slack, worst corner | 1,597.3 ns |
 | Hold slack, worst corner | 0.117 ns |
 | Routing and DRC violations | 0 |
-| Core area of the cells | 7,361 um2 (528 cells) |
-| Supply current, typical, one decision per period | 0.604 uA (the project's stretch limit of 1 uA is met) |
-| of it, leakage | 0.073 uA |
-| Supply current, fast library corner | 0.735 uA |
+| Core area of the cells | 7,069 um2 (476 cells) |
+| Supply current, typical, one decision per period | 0.612 uA (the project's stretch limit of 1 uA is met) |
+| of it, leakage | 0.071 uA |
+| Supply current, fast library corner | 0.743 uA |
 
 ## 7 Model
 
@@ -296,7 +305,7 @@ off row against the line voltage, the latch and inhibit delays, the vbp excursio
 summing-line noise. The noise is an estimate from .noise at the operating point, because ngspice has
 no periodic noise analysis. The figures below are the model bench's in the sign-off run; the
 crossings of the extracted column come from the bench's own column deck, in which the drawn column
-races alone at count 5 and at count 1, at mid-code.
+races alone at counts 5, 6 and 1, at mid-code.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -318,78 +327,100 @@ races alone at count 5 and at count 1, at mid-code.
 | Leakage of an off row holding a one (one off switch), nA | 2.0e-3 | 2.2e-5 | 3.5e-1 | 2.1e-3 | 4.9e-3 |
 | Summing-line noise at the trip, mV rms (estimate) | 4.84 | 5.21 | 4.17 | 5.06 | 4.46 |
 | Noise as timing jitter, counts rms (estimate) | 0.019 | 0.018 | 0.022 | 0.019 | 0.019 |
-| Count spacing at count 5, mid-code (8), us | 0.514 | 0.489 | 0.521 | 0.475 | 0.578 |
+| Count spacing at count 5, mid-code (8), us | 0.514 | 0.489 | 0.522 | 0.476 | 0.578 |
 | Count spacing at count 5, code 10, us | 0.509 | 0.484 | 0.512 | 0.471 | 0.569 |
-| Error rate at a margin of 0.25 count | 2.9e-3 | 4.5e-3 | 2.2e-3 | 4.6e-3 | 1.6e-3 |
-| Error rate at a margin of 0.5 count | 2.1e-8 | 1.1e-7 | 4.7e-9 | 1.2e-7 | 1.7e-9 |
-| Error rate at a margin of 1 count | 9.1e-26 | 4.6e-23 | 8.0e-29 | 6.4e-23 | 4.3e-30 |
+| Error rate of two columns at count 5, margin 0.25 count | 2.9e-3 | 4.3e-3 | 6.3e-2 | 4.6e-3 | 1.7e-3 |
+| Error rate of two columns at count 5, margin 0.5 count | 2.1e-8 | 9.9e-8 | 3.7e-6 | 1.2e-7 | 1.6e-9 |
+| Error rate of two columns at count 5, margin 1 count | 8.8e-26 | 3.5e-23 | 6.4e-24 | 5.6e-23 | 3.2e-30 |
 
 In the race the sink sits in triode or moderate inversion, and its drain capacitance (up to 71 fF
 at tt) exceeds the summing line's own. As the ramp falls, its gate draws charge out of the line
-through that capacitance, which the model now carries from the sink grid. The design review's
+through that capacitance, which the model carries from the sink grid. The design review's
 check with the simulated ramp in place of the fitted line and without that charge read the model's
 trip at count 5 4.4% early at tt.
 
-The count spacing is the difference between the trips at counts 5 and 6. At mid-code the model
-gives 0.514 us at tt, and at code 10, where the race bench's columns calibrate, 0.509 us. The trim
-bench measures 0.37 to 0.51 us over its 16 seeds, 0.43 us on average (whole IP, five and six rows
-after calibration, every column racing at once, trim codes 6 to 13). The first release's model gave
-0.56 us at tt from its fitted ramp, above every seed's spacing; with the simulated ramp the model's
-spacing lies at the top of the seeds' range. The model's column deck races the drawn column alone
-against stand-in sinks, while in the trim bench all eight columns and the reference race together
-and share the ramp and vbp. The remaining difference of about a sixth against the seeds' average
-has not been traced to a term by a run. The model turns the noise's timing jitter into counts
-through this spacing, so if the trim bench's spacing is the IP's, the noise term of the error rate
-against margin is a sixth too small. The mismatch terms are in units and do not depend on it. A
-model deck at count 6 gives the drawn column's own spacing near count 5 (column_spacing_us) beside
-the model's (count_spacing_us) from the next sign-off run on.
+The count spacing is the difference between the trips at counts 5 and 6. The model bench races
+the drawn column alone at count 6 as well, so its own spacing stands beside the model's in the
+table below. The model agrees with the lone column within 2.6% at every corner. The trim bench
+measures 0.37 to 0.51 us over its 16 seeds, 0.43 us on average at tt (whole IP, five and six rows
+after calibration, every column racing at once, trim codes 6 to 13), a sixth below both. Across
+codes 6 to 13 the model's spacing at tt moves only from 0.518 to 0.498 us, so the codes do not
+explain it, and the difference lies in the whole IP, where eight columns and the reference race on
+the shared ramp and vbp. It has not been traced to a term by a run. The model turns the noise's
+timing jitter into counts through its own spacing, so if the trim bench's spacing is the IP's, the
+noise term of the error rate is a sixth too small. The mismatch and leakage terms are in units and
+do not depend on it.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Trip at count 6, extracted column, us | 2.94 | 2.98 | 2.72 | 2.88 | 3.08 |
+| Trip at count 6, model, us | 2.90 | 2.92 | 2.75 | 2.81 | 3.06 |
+| Count spacing, counts 5 to 6, extracted column alone, us | 0.506 | 0.481 | 0.508 | 0.464 | 0.567 |
+| Count spacing, counts 5 to 6, model, us | 0.514 | 0.489 | 0.522 | 0.476 | 0.578 |
+| Model against the column's spacing, % | +1.66 | +1.66 | +2.58 | +2.57 | +1.98 |
 
 The error rate is the probability that the runner-up trips first, or within the inhibit delay of
 the top column. Each column keeps the unit mismatch of the rows in which its race differs from the
 calibration rows, a trim residual of 0 to 1 LSB, and the noise of its last calibration race and of
-the race itself. The rates in the table above are the sign-off run's, for two columns of five
-active units on rows drawn at random, where the sink gain cancels. The model now takes the count as
-a parameter and adds the sink gain term, |N - 5| root 2 sigma(sink), and the worst pattern's
-off-row leakage, (10 - N)(leak_one - leak_two) in the runner-up's favour. It prints the rate at a
-margin of 0.5 count at counts 1, 5 and 10 (error_rate_count1_m0p50, error_rate_count5_m0p50 and
-error_rate_count10_m0p50), which the next sign-off run gives. By the design review's sums on the
-sign-off run's tt log, the rate at 0.5 count is 3.8e-5 at count 1 or 9 and 2.3e-4 at count 10
-(design review, row E7).
+the race itself. A column at count N reads (N + 1) + (N - 5)(ln s_ref - ln s) units after
+calibration, where s and s_ref are its sink's and the reference's currents, so between two columns
+the sink mismatch enters as a gain error of |N - 5| root 2 sigma(sink) units, which cancels only at
+the calibration count. The worst weight pattern adds the off-row leakage, (10 - N)(leak_one -
+leak_two) in the runner-up's favour, where the runner-up holds ones on the rows that are off (one
+off switch each) and the top column zeros (two in series). The table gives the rate at a margin of
+0.5 count at counts 1, 5 and 10, with the two terms that the count brings. The count-5 rates of
+the table above include the leakage term.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Count 1: sink gain term, units | 0.088 | 0.095 | 0.078 | 0.095 | 0.078 |
+| Count 1: worst pattern's leakage, units | 0.001 | 0.000 | 0.210 | 0.001 | 0.003 |
+| Count 1: error rate at 0.5 count | 3.2e-5 | 8.4e-5 | 6.1e-3 | 9.2e-5 | 5.7e-6 |
+| Count 5: worst pattern's leakage, units | 0.001 | 0.000 | 0.116 | 0.001 | 0.002 |
+| Count 5: error rate at 0.5 count | 2.1e-8 | 9.9e-8 | 3.7e-6 | 1.2e-7 | 1.6e-9 |
+| Count 10: sink gain term, units | 0.110 | 0.119 | 0.098 | 0.119 | 0.097 |
+| Count 10: error rate at 0.5 count | 2.6e-4 | 6.0e-4 | 7.4e-5 | 6.1e-4 | 6.3e-5 |
+
+The rate is highest at count 1 at ff, where the off switches leak most (0.35 nA each), and at
+count 10 at ss and sf, where the gain term is largest.
 
 The none and one-against-none rates are estimates of the model, for the decisions of an empty array
-and of a single active cell against an empty array. The none rate is the chance that any of the
-eight empty columns beats the reference, with the reference's own terms shared by all eight. In
-normal mode the reference holds zeros, so the leakage of one against none is taken from that weight
-pattern. A column at count N reads (N + 1) + (r - 1)(N - 5) units after calibration, where r is its
-sink's current against the reference's, so the sink mismatch enters as a gain error of |N - 5|
-sigma(ln r) units. The other terms are the unit mismatch of the five calibration rows, the trim
-residual of 0 to 1 LSB, the noise of the last calibration race and of the decision race, and the
-leakage of the off switches in the worst pattern (every row off, the losing side's cells holding
-ones and the winning side's zeros).
-
-The table holds the sign-off run's figures, from a model that took one empty column and a reference
-holding ones. By the design review's arithmetic that understates the none rate (about 1.5e-4
-against 1.9e-5 at tt, for a correlation of 0.5 through the reference) and overstates the
-one-against-none rate at ff, where the worst margin is 0.34 unit (1.2e-4) rather than 0.13 unit
-(design review, row E8). The next sign-off run gives the corrected rates.
+and of a single active cell against an empty array. In normal mode the reference holds zeros and
+reads its mid-code trim and its half unit, 1.5 units. The none rate is the chance that any of the
+eight empty columns comes within the inhibit delay of the reference. The reference's own terms
+(its sink, the unit mismatch of its five calibration rows and its noise) are shared by all eight
+comparisons, and the columns' own terms are independent, so the rate is 1 - (1 - p)^8 averaged over
+the reference's deviation. Its worst pattern has every row off, with the empty columns holding ones
+and the reference zeros. One against none is a column with one active cell and zeros elsewhere
+against the reference, whose active row is on over its zero, so the leakage shifts the column's
+margin by one off switch's current. The other terms are the sink gain error at count 0 or 1, the
+unit mismatch of the calibration rows, the trim residual of 0 to 1 LSB and the noise of the last
+calibration race and of the decision race.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Sink gain, sigma(ln r), % | 2.20 | 2.38 | 1.95 | 2.39 | 1.95 |
 | none: sigma of the decision, units | 0.132 | 0.142 | 0.119 | 0.142 | 0.118 |
+| none: leakage of the worst pattern, units | 0.001 | 0.000 | 0.233 | 0.001 | 0.003 |
 | none: worst margin, units | 0.498 | 0.499 | 0.267 | 0.498 | 0.496 |
 | none: worst margin in sigma | 3.78 | 3.52 | 2.24 | 3.50 | 4.22 |
-| none: error rate (estimate) | 1.9e-5 | 6.0e-5 | 4.0e-3 | 6.6e-5 | 2.5e-6 |
+| none: one empty column, error rate (estimate) | 1.9e-5 | 6.0e-5 | 4.0e-3 | 6.6e-5 | 2.5e-6 |
+| none: any of eight empty columns, error rate (estimate) | 1.5e-4 | 4.6e-4 | 2.6e-2 | 5.1e-4 | 2.0e-5 |
 | one against none: sigma of the decision, units | 0.114 | 0.123 | 0.104 | 0.123 | 0.102 |
-| one against none: worst margin, units | 0.373 | 0.373 | 0.131 | 0.372 | 0.371 |
-| one against none: worst margin in sigma | 3.26 | 3.04 | 1.26 | 3.02 | 3.62 |
-| one against none: error rate (estimate) | 1.3e-4 | 3.2e-4 | 3.9e-2 | 3.5e-4 | 2.9e-5 |
+| one against none: worst margin, units | 0.374 | 0.373 | 0.340 | 0.374 | 0.374 |
+| one against none: worst margin in sigma | 3.27 | 3.04 | 3.28 | 3.03 | 3.65 |
+| one against none: error rate (estimate) | 1.3e-4 | 3.2e-4 | 1.2e-4 | 3.4e-4 | 2.7e-5 |
 
-The two decisions stand on the half unit of the reference, and their rates are highest at ff,
-where the off-switch leakage is largest (design review, row D4). The race bench reads both
-decisions at the five corners without mismatch (section 4), and the trim bench reads the empty
-array on 16 mismatch seeds at tt. `make lowend` runs both decisions on four fixed mismatch seeds
-at tt, fs 1.32 V 70 C and ff 1.32 V 70 C, outside the sign-off.
+The model of the previous release took one empty column and a reference holding ones. Its none
+rate at tt, 1.9e-5, was the one-column figure above, an eighth of the rate over eight columns, and
+its one-against-none rate at ff, 3.9e-2, took the leakage of ten reference cells holding ones. Both
+decisions stand on the reference's half unit, and neither reaches 4.5 sigma at any corner. The
+race bench reads both decisions at the five corners without mismatch (section 4), the trim bench
+reads the empty array on 16 mismatch seeds at tt, and `make lowend` runs both decisions on fixed
+mismatch seeds at tt, fs 1.32 V 70 C and ff 1.32 V 70 C, outside the sign-off (doc/lowend.md).
+
+The plot below gives the rate of two columns against their margin at counts 1, 5 and 10, at tt and
+at ff, from the model rebuilt on the block results of the sign-off run.
 
 ![Error rate against margin](datasheet_error_rate.png)
 
@@ -410,14 +441,14 @@ kit's DRC deck and LVS, and its extracted netlist is the column of every whole-c
 
 The limits below are not met in the design as it stands.
 
-- The none decision comes late. The reference trips 0.32 us ahead of the read edge at fs against
-  the 1.0 us of none_margin, and not within the race at ss 1.32 V 70 C against the 0.9 us of
-  none_margin_hot, where the logic reads fault on an empty input (section 4, design review, rows
-  E1 and G2).
-- By the design review's arithmetic, the sink's gain error, the calibration rows' unit mismatch,
-  the trim residual and the off switches' leakage leave the none and one-against-none decisions
-  short of 4.5 sigma (design review, rows D3, D4, F4 and G1). Their rates in section 7 are the
-  model's estimates of the sign-off run, which row E8 of the design review corrects.
+- The none decision comes late. The reference trips 0.32 us ahead of the read edge at fs, 0.80 us
+  at tt and 0.81 us at ss, against the 1.0 us of none_margin, and not within the race at ss
+  1.32 V 70 C against the 0.99 us that none_margin_hot and its goal ask, where the logic reads
+  fault on an empty input (section 4, design review, rows E1 and G2).
+- The sink's gain error, the calibration rows' unit mismatch, the trim residual and the off
+  switches' leakage leave the none and one-against-none decisions short of 4.5 sigma. The model
+  gives 2.2 to 4.2 sigma for none and 3.0 to 3.7 sigma for one against none (section 7, design
+  review, rows D3, D4, F4 and G1).
 
 The checks below are left out of the sign-off.
 
@@ -435,7 +466,8 @@ The checks below are left out of the sign-off.
 - Noise is an estimate from .noise, not a transient or periodic noise run.
 - The trim row is judged on 16 mismatch seeds at tt only. The race bench's decisions run on
   identical devices. `make lowend` runs the idle and one-cell decisions on four mismatch seeds at
-  tt, fs 1.32 V 70 C and ff 1.32 V 70 C outside the sign-off.
+  tt, fs 1.32 V 70 C and ff 1.32 V 70 C outside the sign-off, and has been run on two seeds at fs
+  only (doc/lowend.md).
 - The crossings of supply, temperature and passives were run once, outside the sign-off, on the
   short benches and the race bench (doc/crossings.md). Of the crossings only ss 1.32 V 70 C is in
   the sign-off, through none_margin_hot.
@@ -448,7 +480,7 @@ The checks below are left out of the sign-off.
   only to give the power report its activity.
 - Counts 9 and 10 are ranked at ss only (stretch row).
 - The latch's reset line runs beside the summing line and couples 3.68 fF into it as the race
-  starts, the largest signal coupling on the extracted line. The race bench reads the summing lines'
-  reset residual 50 ns before the race starts and the kick in the 200 ns after rst falls from the
-  next sign-off run on. The sign-off run read the lines at rst's 50% crossing, inside the edge, and
-  its 39.4 mV at fs is no residual (design review, rows D11 and E4).
+  starts, the largest signal coupling on the extracted line. The summing lines peak at 48.9 to
+  58.8 mV in the 200 ns after rst falls, against a reset residual of 0.20 to 0.27 mV 50 ns before
+  the race starts (section 4, design review, rows D11 and E4). The kick's effect on the race is
+  included in every whole-circuit bench but not isolated by a run.

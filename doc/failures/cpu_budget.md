@@ -191,9 +191,10 @@ Dropping the models configuration's five column runs saves about 1,500 CPU-s of 
 
 ## 7 Clean-clone runs and the gates
 
-Every run below is `.ci/run` on a clean clone of 2026-12-25, with both configurations side by side
-on the eight cores of this machine and the extracted column in every whole-circuit bench. The CPU
-times are ngspice's in the benches, with the faults' reruns left out.
+Every run below is `.ci/run` on a clean clone, of 2026-12-25 unless the table gives another day,
+with both configurations side by side on the eight cores of this machine and the extracted column in
+every whole-circuit bench. The CPU times are ngspice's in the benches, with the faults' reruns left
+out.
 
 | Run | Wall time (min) | Trim seed (CPU-s) | Race run (CPU-s) | ngspice (CPU-hours) |
 |---|---|---|---|---|
@@ -202,13 +203,25 @@ times are ngspice's in the benches, with the faults' reruns left out.
 | benches and circuits of 63b8b40 before their commit, three runs from 13:00 to 16:46 UTC | 59.4, 64.0 and 62.0 | 1,069 to 1,274 in the first two (1,083 to 1,196 in the first) | 959 to 1,038 in the first two | 6.9 and 7.0 in the first two |
 | 63b8b40, the second release's run, from 17:59 UTC with an empty HOME | 56.8 | 988 to 1,162 | 982 to 1,040 | 6.6 |
 | 5380086 (documents only), from 19:59 UTC | 64.3 | 1,124 to 1,288 | 1,058 to 1,122 | 7.3 |
+| 2127ce2, from 02:52 UTC on 2026-12-26 with an empty HOME | 54.7 | 969 to 1,057 | 848 to 939 (six runs) | 6.4 |
 
 Every run of the benches of 63b8b40 passed both configurations and gave every figure of the benches
 exactly as the others, and only the CPU times moved. The machine's speed varied by about a fifth
 between runs of the same design on the same day (79.5 minutes for 8f8320a against 64.0 to 71.2).
 The design review's clean-clone run of 62cbb93 (documents only) is not timed here.
 
+The run of 2127ce2 spent 23,096 CPU-s (6.4 CPU-hours) of ngspice in its benches. Its 16 trim seeds
+took 969 to 1,057 CPU-s each and its six race runs 848 to 939 CPU-s. The six race runs are the five
+corners and the row none_margin_hot at ss 1.32 V 70 C, which 2127ce2 adds to the sign-off as one
+more race run of 848 CPU-s. The rank run took 207 CPU-s, the five column runs of
+signoff/treslide_column.toml 210 to 221 CPU-s each, and the model bench 38 to 43 CPU-s a corner. No
+bench gained a period, so the trim seed and the race run were not timed alone before and after. CPU
+times vary by about a fifth between runs on this machine, so a difference of that size between two
+runs cannot be put down to the design.
+
 The gate of 60 minutes for the whole run was met by two of the five runs of the second release's
 benches (56.8 and 59.4 minutes) and missed by three (62.0, 64.0 and 64.3 minutes), so it is not
-held. The gate of 1,000 CPU-s a trim seed is missed by 14 of the 16 seeds in the run of 63b8b40. The
+held. The run of 2127ce2 met it at 54.7 minutes with one race run more, but a single run within
+the machine's spread does not show that the gate is held. The gate of 1,000 CPU-s a trim seed is
+missed by 14 of the 16 seeds in the run of 63b8b40 and by 9 of the 16 in the run of 2127ce2. The
 specification's aim of 30 minutes for CI is missed by every run.

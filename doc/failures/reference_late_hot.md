@@ -31,6 +31,13 @@ clean-clone run of 63b8b40 (five corners):
 In the one-cell race of the same run at ss 1.32 V 70 C the reference tripped 7.97 us into the race,
 and column 3 with its single cell at 7.10 us, so that decision was read right with 0.03 us to spare.
 
+The sign-off run of 2127ce2 (a clean-clone `.ci/run`, 2026-12-26, extracted column) reran the race
+bench at ss 1.32 V 70 C as the row none_margin_hot, with the ss corner's wcs passives. The reference
+again did not trip within the idle race, and the logic read fault, so the row has no figure. In the
+one-cell race column 3 tripped 7.41 us into the race and the reference did not trip within it, so
+that decision was read right. A `signoff sim` run of the race bench at tt 1.32 V 70 C on 2127ce2
+(extracted column, 2026-12-26) gave none_margin_us 0.170 us.
+
 ## 2 Cause
 
 The reference carries one and a half units against a sink that starts at the replica's twelve
@@ -52,10 +59,12 @@ are unmet in the design as it stands (0.32 us at fs, no trip at ss 1.32 V 70 C).
 The margin must also cover the trip's spread on a die, from the reference's own mismatch and the
 ramp's, which the design review estimates at a sigma of 0.17 to 0.21 us. Where 4.5 times the sigma
 of the reference's trip over the trim bench's 16 seeds exceeds 0.9 us, that sets the limit at the
-crossing (goal none_margin_hot_over_4p5_sigma_us). The review's DC sweeps of the sink put the
-ramp's fall from 12 to 1.5 units at 100 mV at tt and 115 mV at ss 70 C, because the sink is
-moderately inverted at 120 nA, and the line then needs about 2 us to charge to the detector's trip.
-The sink is to grow in area at a W/L that keeps the ramp above the discharge's saturation at the
-reference's trip at ff and fs 70 C, and the rest of the time is to come from the line charge (the
-detector's trip swing and the line's capacitance). A wider sink alone would bring the 1.5-unit
-level below the discharge's headroom when hot (design review results, rows E1, G2 and G3).
+crossing (goal none_margin_hot_over_4p5_sigma_us). In the run of 2127ce2 that sigma was 0.221 us
+(trim bench, extracted column), so the limit at the crossing is 0.99 us. The review's DC sweeps of
+the sink put the ramp's fall from 12 to 1.5 units at 100 mV at tt and 115 mV at ss 70 C, because the
+sink is moderately inverted at 120 nA, and the line then needs about 2 us to charge to the
+detector's trip. The sink is to grow in area at a W/L that keeps the ramp above the discharge's
+saturation at the reference's trip at ff and fs 70 C, and the rest of the time is to come from the
+line charge (the detector's trip swing and the line's capacitance). A wider sink alone would bring
+the 1.5-unit level below the discharge's headroom when hot (design review results, rows E1, G2 and
+G3).
