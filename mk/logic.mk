@@ -16,6 +16,8 @@ cosim: $(COSIM_DIR)/treslide_cosim.so
 # int-wide (1 << i), which loses dout[31] and up, so a copy with the shift
 # widened to 64 bits is built in a scratch folder outside the project.
 # ngspice exits 0 even when Verilator fails, hence the test for the library.
+# The new library replaces the old by a rename, because ngspice runs that have
+# the old one loaded crash when it is overwritten in place.
 $(COSIM_DIR)/treslide_cosim.so: $(CTRL_RTL) mk/logic.mk
 	@set -e; scratch=$$(mktemp -d "$${TMPDIR:-/tmp}/treslide_cosim.XXXXXX"); \
 	  cp -r $(NGSPICE_SCRIPTS)/src $$scratch/src; \
@@ -27,7 +29,7 @@ $(COSIM_DIR)/treslide_cosim.so: $(CTRL_RTL) mk/logic.mk
 	  mkdir -p $(COSIM_DIR); cp $$scratch/vlnggen.log $(COSIM_DIR)/; \
 	  if [ ! -f $$scratch/treslide_cosim.so ]; then \
 	    tail -n 30 $$scratch/vlnggen.log; rm -rf $$scratch; echo "vlnggen failed"; exit 1; fi; \
-	  cp $$scratch/treslide_cosim.so $@; rm -rf $$scratch
+	  cp $$scratch/treslide_cosim.so $@.new; mv -f $@.new $@; rm -rf $$scratch
 
 test-ctrl: cosim test-logic
 	bash tests/ctrl/run.sh

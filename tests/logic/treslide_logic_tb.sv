@@ -366,6 +366,21 @@ module treslide_logic_tb;
     rst_n = 1'b1;
   endtask
 
+  // A calibration from reset whose reference fires in the two ready races
+  // and then only in the four search races from first_race on.
+  task automatic late_search(input int first_race);
+    pulse_reset();
+    reference_dead = 1'b1;
+    reference_plan = '{1, 1};
+    repeat (first_race - 3) reference_plan.push_back(1'b0);
+    repeat (4) reference_plan.push_back(1'b1);
+    cal_periods = 0;
+    write_weights(AllRows, AllRows);
+    request_calibration();
+    wait_calibration_end(50);
+    @(negedge clk);
+  endtask
+
   initial begin
     $timeformat(-9, 0, " ns", 0);
     for (int column = 0; column < 8; column++)
@@ -554,16 +569,7 @@ module treslide_logic_tb;
 
     // The reference fires in calibration races 1, 2 and 37 to 40. The last
     // search race is the 40th period, and its decision must stand.
-    pulse_reset();
-    reference_dead = 1'b1;
-    reference_plan = '{1, 1};
-    repeat (34) reference_plan.push_back(1'b0);
-    repeat (4) reference_plan.push_back(1'b1);
-    cal_periods = 0;
-    write_weights(AllRows, AllRows);
-    request_calibration();
-    wait_calibration_end(50);
-    @(negedge clk);
+    late_search(37);
     check(cal_done && !cal_fail && !cal && cal_periods == 40,
           $sformatf("search ending in race 40: %0d periods, expected 40 with cal_done",
                     cal_periods));
@@ -571,15 +577,7 @@ module treslide_logic_tb;
     report_codes();
 
     // races 1, 2 and 38 to 41, one bit still open after the 40th period
-    pulse_reset();
-    reference_plan = '{1, 1};
-    repeat (35) reference_plan.push_back(1'b0);
-    repeat (4) reference_plan.push_back(1'b1);
-    cal_periods = 0;
-    write_weights(AllRows, AllRows);
-    request_calibration();
-    wait_calibration_end(50);
-    @(negedge clk);
+    late_search(38);
     check(cal_fail && !cal_done && !cal && cal_periods == 40,
           $sformatf("search cut after race 40: cal_fail after %0d periods, expected 40",
                     cal_periods));
