@@ -90,9 +90,9 @@ the bench are the drawn column's extracted netlist, with the other blocks as sch
 | goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.584 uA | tt | | met |
 | goal none_margin_hot_over_4p5_sigma_us: none_margin_hot less 4.5 times empty_ref_trip_sigma | at least 0 | no figure, none_margin_hot not measured | | | unmet, pending |
 
-The run took 54.7 minutes of wall time. Five clean-clone runs of the previous benches, which lacked
-the race run of none_margin_hot, took 56.8 to 64.3 minutes on the same machine, against the
-specification's aim of 30 minutes for CI (doc/failures/cpu_budget.md, section 7).
+Two clean-clone runs of these benches took 54.7 and 59.8 minutes of wall time (2127ce2 and
+8d1b9c6, the latter with every figure the same), against the specification's aim of 30 minutes for
+CI (doc/failures/cpu_budget.md, section 7).
 
 The run is `.ci/run` on a clean clone of commit 2127ce2, started 2026-12-26 at 02:52 UTC with an
 empty HOME on the eight cores of this machine. It runs `signoff run` on signoff/treslide.toml (kind
@@ -352,9 +352,9 @@ SIGNOFF PASS. What is not met is below.
   gain error is largest.
 - The IP's total current at typical, 1.584 uA with its logic, misses the stretch figure of
   1 uA, which the specification's stretch row sets on the analog current alone (section 2).
-- A sign-off takes 54.7 minutes on eight cores (56.8 to 64.3 minutes for the previous benches),
-  against the specification's aim of 30 minutes for CI, and 9 of the 16 trim seeds took more than
-  1,000 CPU-s at tt (doc/failures/cpu_budget.md).
+- A sign-off takes 54.7 to 59.8 minutes on eight cores (56.8 to 64.3 minutes for the previous
+  benches), against the specification's aim of 30 minutes for CI, and 9 and 16 of the 16 trim
+  seeds took more than 1,000 CPU-s at tt in the two runs (doc/failures/cpu_budget.md).
 
 The sign-off leaves the checks below out.
 

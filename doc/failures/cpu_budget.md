@@ -204,6 +204,7 @@ out.
 | 63b8b40, the second release's run, from 17:59 UTC with an empty HOME | 56.8 | 988 to 1,162 | 982 to 1,040 | 6.6 |
 | 5380086 (documents only), from 19:59 UTC | 64.3 | 1,124 to 1,288 | 1,058 to 1,122 | 7.3 |
 | 2127ce2, from 02:52 UTC on 2026-12-26 with an empty HOME | 54.7 | 969 to 1,057 | 848 to 939 (six runs) | 6.4 |
+| 8d1b9c6 (logic bench's form, library build), from 03:54 UTC on 2026-12-26 with an empty HOME | 59.8 | 1,062 to 1,162 | 930 to 1,012 (six runs) | 7.0 |
 
 Every run of the benches of 63b8b40 passed both configurations and gave every figure of the benches
 exactly as the others, and only the CPU times moved. The machine's speed varied by about a fifth
@@ -221,7 +222,8 @@ runs cannot be put down to the design.
 
 The gate of 60 minutes for the whole run was met by two of the five runs of the second release's
 benches (56.8 and 59.4 minutes) and missed by three (62.0, 64.0 and 64.3 minutes), so it is not
-held. The run of 2127ce2 met it at 54.7 minutes with one race run more, but a single run within
-the machine's spread does not show that the gate is held. The gate of 1,000 CPU-s a trim seed is
-missed by 14 of the 16 seeds in the run of 63b8b40 and by 9 of the 16 in the run of 2127ce2. The
-specification's aim of 30 minutes for CI is missed by every run.
+held. The runs of 2127ce2 and 8d1b9c6 met it at 54.7 and 59.8 minutes with one race run more, and
+gave the same figures (their spec/values.csv files are equal), but two runs within the machine's
+spread do not show that the gate is held. The gate of 1,000 CPU-s a trim seed is missed by 14 of
+the 16 seeds in the run of 63b8b40, by 9 of the 16 in the run of 2127ce2 and by all 16 in the run
+of 8d1b9c6. The specification's aim of 30 minutes for CI is missed by every run.
