@@ -198,26 +198,10 @@ IP's own.
 
 ### CPU time
 
-Each ngspice run uses one thread. The CPU time is the process's own (bench/cpu_time.sh), taken
-while the two configurations shared the eight cores. The table gives every bench of the run.
-
-| Bench | Runs | CPU time, s | Timepoints | Rejected timepoints | Newton iterations |
-|---|---|---|---|---|---|
-| trim | 16 seeds at tt | 969 to 1,057 (16,204 in all) | 32,728 to 35,428 | 8,124 to 8,974 | 98,673 to 106,834 |
-| race | five corners and ss 1.32 V 70 C | 848 to 939 (5,409 in all) | 29,638 to 31,804 | 6,523 to 7,378 | 86,933 to 93,880 |
-| column (signoff/treslide_column.toml) | five corners | 210 to 221 | 20,717 to 21,240 | 4,702 to 4,949 | 60,257 to 62,869 |
-| rank | ss | 207 | 20,362 | 4,825 | 60,717 |
-| ramp | tt | 5.7 | 3,835 | 196 | 10,484 |
-| model | five corners, twelve decks each | 38 to 43 a corner | not printed | not printed | not printed |
-
-The logic and flow benches run no ngspice. In the run they took about 14 s and 433 s of wall time
-(their log files' times). The faults reran their rows (ramp and model at five corners, the logic
-bench twice) in 86 s, and the drawn column's layout fault its DRC in 10 s. The whole `.ci/run` took
-54.7 minutes of wall time, and its benches 6.4 CPU-hours of ngspice (23,096 CPU-s, the faults'
-reruns left out). The row none_margin_hot adds one race run (848 CPU-s) to the sign-off, and no
-bench gained a period. The machine's speed varies by about a fifth between runs of the same
-design. The earlier runs, the timing of the change to 500 kHz and the CPU gates are in
-doc/failures/cpu_budget.md, sections 6 and 7.
+Each ngspice run uses one thread. The CPU time of every bench in the run of 2127ce2, with its
+timepoints and iterations, and the run history are in doc/failures/cpu_budget.md, sections 7 and
+8. That run spent 6.4 CPU-hours of ngspice in its benches, and the row none_margin_hot adds one
+race run (848 CPU-s) to the sign-off.
 
 ### Benches
 
