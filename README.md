@@ -69,7 +69,7 @@ the bench are the drawn column's extracted netlist, with the other blocks as sch
 | column_rank_6_7: counts 6 and 7 ranked both ways after calibration | at least 1 | 1 | all five corners, signoff/treslide_column.toml | extracted column, schematic reference | met |
 | rank_9_10_slow (stretch): counts 9 and 10 ranked both ways | at least 1 | 1 | ss | extracted column | met |
 | trim_error_after: worst column threshold error after trim | at most 0.5 count | 0.195 count | tt, seed 13 of 16 | extracted column | met |
-| trim_error_before (printed, no limit) | none | 0.284 count | tt, largest of 16 seeds | extracted column | printed |
+| trim_error_before (printed, no limit) | none | 0.284 count | tt, largest of 16 seeds, second ready-test race, bias settling | extracted column | printed |
 | model_agreement: model trip at count 5 against the transistors | at most 5% | 1.78% | sf (model early) | model against an extracted column | met |
 | model_agreement_one (project row): the same at count 1 | at most 5% | 1.50% | ff (model late) | model against an extracted column | met |
 | logic_bench: failed checks of the logic bench | 0 | 0 of 139 checks | | RTL, Verilator | met |

@@ -182,7 +182,7 @@ units of the count spacing.
 |---|---|---|
 | Worst threshold error after trim, 16 seeds | 0.195 count (limit 0.5) | extracted column |
 | Mean error after trim | +0.077 count, 127 of 128 columns positive | extracted column |
-| Worst threshold error before trim (mid-code), per seed | 0.110 to 0.284 count | extracted column |
+| Worst threshold error before trim (mid-code), read in the second race of the ready test while vbp still settles after boost, per seed | 0.110 to 0.284 count. The final codes, 6 to 13, show offsets of up to 5/8 count. | extracted column |
 | Trim codes | 6 to 13 | extracted column |
 | Count spacing near count 5 | 0.37 to 0.51 us | extracted column |
 | Empty array after calibration reported as none | 16 of 16 seeds | extracted column |
@@ -224,6 +224,10 @@ calibration races, and vbp at their starts was 200 and 54 mV from its level at t
 calibration (race bench of commit 63b8b40, tt, extracted column). The logic then runs one race for each trim
 bit from the MSB. Every column starts from its code with the bit under test set, and a column that
 beat the reference clears the bit. A race in which the reference did not fire is repeated.
+Before cal_start, rows 0 to 4 of every column and of the reference column must hold ones. After
+cal_done, every cell of the reference column must hold zero: each one left there adds a unit to the
+reference whenever its row is active, so the reference can trip first and the logic report none
+where a column should win.
 
 One saturating watchdog counts every calibration period, ready test and search alike, against the
 specification's limit of 40. Each period's race is decided first, so a search that ends in the
