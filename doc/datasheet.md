@@ -174,15 +174,15 @@ at tt the reference's trip in the empty race lies between 6.83 and 7.79 us with 
 limit at the hot crossing from 0.9 to that figure. `make lowend` reads the margin on mismatch seeds
 (doc/lowend.md). Two seeds at fs gave 0.443 and 0.627 us, with both decisions right.
 
-The trim bench runs the whole IP on 16 fixed mismatch seeds at tt. The threshold error is the
-difference between a column's and the reference's detector trip at the calibration count, in
-units of the count spacing.
+The sign-off run's trim bench runs the whole IP on 16 fixed mismatch seeds at tt. The threshold
+error is the difference between a column's and the reference's detector trip at the calibration
+count, in units of the count spacing.
 
 | Parameter | Value | Netlist |
 |---|---|---|
 | Worst threshold error after trim, 16 seeds | 0.195 count (limit 0.5) | extracted column |
 | Mean error after trim | +0.077 count, 127 of 128 columns positive | extracted column |
-| Worst threshold error before trim (mid-code), read in the second race of the ready test while vbp still settles after boost, per seed | 0.110 to 0.284 count. The final codes, 6 to 13, show offsets of up to 5/8 count. | extracted column |
+| Worst threshold error before trim (mid-code), read in the second race of the ready test while vbp still settles after boost, per seed | 0.110 to 0.284 count; the final codes (next row) show offsets of up to 5/8 count from mid-code | extracted column |
 | Trim codes | 6 to 13 | extracted column |
 | Count spacing near count 5 | 0.37 to 0.51 us | extracted column |
 | Empty array after calibration reported as none | 16 of 16 seeds | extracted column |
@@ -216,9 +216,9 @@ start by 8 us and a clock-to-output delay, whatever the winner's trip time.
 | Read-out | end of 4 | winner, valid, none and fault loaded from win |
 
 Calibration starts on a rising edge of cal_start. The logic pulses boost and runs races at
-mid-code with calibration rows (five rows active, weights written to one) until winref has fired
-in two successive periods. This ready test shows that the reference fires within the race, not
-that the bias has settled: the bias bench gives 32.9 to 38.9 us from boost until the unit current
+mid-code with calibration rows (rows 0 to 4 active) until winref has fired in two successive
+periods. This ready test shows that the reference fires within the race, not that the bias has
+settled: the bias bench gives 32.9 to 38.9 us from boost until the unit current
 is within 1% of its final value. In the race bench at tt the reference fired in the first two
 calibration races, and vbp at their starts was 200 and 54 mV from its level at the end of
 calibration (race bench of commit 63b8b40, tt, extracted column). The logic then runs one race for each trim
