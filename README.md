@@ -90,9 +90,10 @@ the bench are the drawn column's extracted netlist, with the other blocks as sch
 | goal ip_supply_current_ua: supply_current plus logic_current | at most 2 uA | 1.584 uA | tt | | met |
 | goal none_margin_hot_over_4p5_sigma_us: none_margin_hot less 4.5 times empty_ref_trip_sigma | at least 0 | no figure, none_margin_hot not measured | | | unmet, pending |
 
-Two clean-clone runs of these benches took 54.7 and 59.8 minutes of wall time (2127ce2 and
-8d1b9c6, the latter with every figure the same), against the specification's aim of 30 minutes for
-CI (doc/failures/cpu_budget.md, section 7).
+The latest `.ci/run` on a clean clone beside the shared documents, of commit 911bba2 (documents
+changed since 2127ce2, benches not), took 72.4 minutes of wall time and gave every figure of the
+table as above, against the specification's aim of 30 minutes for CI. Earlier runs are in the CPU
+note (doc/failures/cpu_budget.md, section 7).
 
 The run is `.ci/run` on a clean clone of commit 2127ce2, started 2026-12-26 at 02:52 UTC with an
 empty HOME on the eight cores of this machine. It runs `signoff run` on signoff/treslide.toml (kind

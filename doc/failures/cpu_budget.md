@@ -206,14 +206,15 @@ out.
 | 2127ce2, from 02:52 UTC on 2026-12-26 with an empty HOME | 54.7 | 969 to 1,057 | 848 to 939 (six runs) | 6.4 |
 | 8d1b9c6 (logic bench's form, library build), from 03:54 UTC on 2026-12-26 with an empty HOME | 59.8 | 1,062 to 1,162 | 930 to 1,012 (six runs) | 7.0 |
 | 239852c (documents only), from 14:27 UTC on 2026-12-26 with an empty HOME, cloned outside the workspace | 79.7 | 1,303 to 1,675 | 1,207 to 1,508 (six runs) | 9.5 |
+| 911bba2 (documents only), from 15:51 UTC on 2026-12-26 with an empty HOME, beside the shared documents | 72.4 | 1,286 to 1,461 | 1,119 to 1,296 (six runs) | 8.6 |
 
 Every run of the benches of 63b8b40 passed both configurations and gave every figure of the benches
 exactly as the others, and only the CPU times moved. The machine's speed varied by about a fifth
 between runs of the same design on the same day (79.5 minutes for 8f8320a against 64.0 to 71.2).
 The design review's clean-clone run of 62cbb93 (documents only) is not timed here.
-The run of 239852c changed no bench. Its trim errors, none margins and supply current read as in
-the run of 2127ce2 (the other figures were not compared), and its 34,139 CPU-s of ngspice are 48%
-more than that run's 23,096.
+The runs of 239852c and 911bba2 changed no bench and wrote equal spec/values.csv files, whose worst
+figures are those of the run of 2127ce2 in README.md. Their 34,139 and 31,101 CPU-s of ngspice are
+48% and 35% more than that run's 23,096.
 
 The run of 2127ce2 spent 23,096 CPU-s (6.4 CPU-hours) of ngspice in its benches. Its 16 trim seeds
 took 969 to 1,057 CPU-s each and its six race runs 848 to 939 CPU-s. The six race runs are the five
